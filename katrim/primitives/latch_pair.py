@@ -1,0 +1,119 @@
+"""Cross-coupled inverter pair, mirror symmetric about its vertical axis."""
+
+from dataclasses import dataclass
+
+from . import magic
+from .magic import Box, Canvas, Device, column, row
+
+CLEARANCE = 100
+GATE_JOG = 100
+GATE_RISE = 60
+RING_GAP = 160
+CROSSING_PITCH = 160
+
+
+@dataclass(frozen=True)
+class LatchPair:
+    """Inverters A and B with each output on the other's input.
+
+    Side B is the mirror image of side A. The pfet sources are separate
+    ports (supply_a, supply_b) so that a tail device can feed each side,
+    as in the double-tail latch.
+    """
+
+    name: str
+    nfet_width: float
+    pfet_width: float
+    length: float
+
+    def __post_init__(self):
+        Canvas(self.name)
+        self.devices()
+
+    def devices(self):
+        return [Device("nfet", self.nfet_width, self.length),
+                Device("pfet", self.pfet_width, self.length)]
+
+    @property
+    def ports(self):
+        return ("out_a", "out_b", "supply_a", "supply_b", "vdd", "vss")
+
+    def draw(self, outlines):
+        nfet, pfet = (outlines[device] for device in self.devices())
+        canvas = Canvas(self.name)
+
+        # nfet row, drains toward the axis
+        offset = nfet.drain.center_x
+        half = max(nfet.body.width, pfet.body.width) // 2 + offset + GATE_JOG + CLEARANCE
+        lower_a = canvas.place(nfet, -half, 0)
+        lower_b = canvas.place(nfet, half, 0, flip_x=True)
+        lower_gate_y = lower_a.gate.y1 + GATE_RISE
+
+        # p-tap ring around the nfets
+        lower_inner = Box(lower_a.body.x0 - GATE_JOG - CLEARANCE * 2,
+                          lower_a.body.y0 - CLEARANCE * 2,
+                          lower_b.body.x1 + GATE_JOG + CLEARANCE * 2,
+                          lower_gate_y + magic.VIA1_PAD // 2 + CLEARANCE)
+        lower_band = magic.tap_ring(canvas, lower_inner, "ptap")
+        lower_outer = lower_inner.grown(magic.TAP_WIDTH)
+
+        # pfet row, mirrored about the channel
+        well_edge = lower_outer.y1 + RING_GAP
+        upper_inner_y0 = well_edge + magic.WELL_MARGIN + 36 + magic.TAP_WIDTH
+        upper_gate_y = upper_inner_y0 + CLEARANCE + magic.VIA1_PAD // 2
+        pfet_y = upper_gate_y + GATE_RISE + pfet.gate.y1
+        upper_a = canvas.place(pfet, -half, pfet_y, flip_y=True)
+        upper_b = canvas.place(pfet, half, pfet_y, flip_x=True, flip_y=True)
+        supply_y = upper_a.source.y1 + magic.TRACK_PITCH
+        upper_inner = Box(lower_inner.x0, upper_inner_y0, lower_inner.x1,
+                          supply_y + magic.METAL2_WIDTH // 2 + CLEARANCE)
+        upper_band = magic.tap_ring(canvas, upper_inner, "ntap")
+
+        # sources
+        for device in (lower_a, lower_b):
+            source = device.source
+            canvas.paint("metal1", Box(source.x0, lower_band.y0, source.x1, source.y1))
+        for device, net in ((upper_a, "supply_a"), (upper_b, "supply_b")):
+            source = device.source
+            canvas.paint("metal1", Box(source.x0, source.y0, source.x1, supply_y))
+            canvas.via1(source.center_x, supply_y)
+            edge = upper_inner.x0 + CLEARANCE if net == "supply_a" else upper_inner.x1 - CLEARANCE
+            track = canvas.paint("metal2", row(supply_y, edge, source.center_x, magic.METAL2_WIDTH))
+            canvas.port(net, "metal2", track)
+
+        # gates jog outward, then rise in metal2
+        gate_x = {}
+        for side, devices in (("a", (lower_a, upper_a)), ("b", (lower_b, upper_b))):
+            outward = -1 if side == "a" else 1
+            x = devices[0].gate.center_x + outward * (GATE_JOG + magic.VIA1_PAD)
+            gate_x[side] = x
+            for device, y in zip(devices, (lower_gate_y, upper_gate_y)):
+                pad = device.gate
+                canvas.paint("metal1", Box(pad.x0, min(pad.y0, y - magic.VIA1_PAD // 2),
+                                           pad.x1, max(pad.y1, y + magic.VIA1_PAD // 2)))
+                canvas.paint("metal1", row(y, pad.center_x, x, magic.VIA1_PAD))
+                canvas.via1(x, y)
+            canvas.paint("metal2", column(x, lower_gate_y, upper_gate_y, magic.METAL2_WIDTH))
+
+        # drains rise in metal2
+        drain_x = {}
+        for side, devices in (("a", (lower_a, upper_a)), ("b", (lower_b, upper_b))):
+            lower, upper = (device.drain for device in devices)
+            x = lower.center_x
+            drain_x[side] = x
+            canvas.via1(x, lower.center_y)
+            canvas.via1(upper.center_x, upper.center_y)
+            canvas.paint("metal2", column(x, lower.center_y, upper.center_y, magic.METAL2_WIDTH))
+
+        # crossing in metal3 between the rings
+        middle = (lower_outer.y1 + upper_inner_y0) // 2
+        for net, drain, gate, y in (("out_a", "a", "b", middle - CROSSING_PITCH // 2),
+                                    ("out_b", "b", "a", middle + CROSSING_PITCH // 2)):
+            canvas.via2(drain_x[drain], y)
+            canvas.via2(gate_x[gate], y)
+            line = canvas.paint("metal3", row(y, drain_x[drain], gate_x[gate], magic.METAL3_WIDTH))
+            canvas.port(net, "metal3", line)
+
+        canvas.port("vss", "metal1", column(lower_band.x0, lower_band.y0, lower_band.y1, magic.TAP_METAL))
+        canvas.port("vdd", "metal1", column(upper_band.x0, upper_band.y0, upper_band.y1, magic.TAP_METAL))
+        return canvas
