@@ -1,0 +1,50 @@
+import pytest
+
+from katrim.cells import CELLS
+from katrim.primitives.common_centroid_pair import CommonCentroidPair, centroids, check_rows
+from katrim.primitives.magic import SizeError
+from katrim.primitives.reset_switches import finger_order
+
+
+def test_abba_over_baab_has_equal_centroids():
+    for a, b in centroids(("ABBA", "BAAB")):
+        assert a == b
+
+
+def test_longer_rows_keep_equal_centroids():
+    assert check_rows(("ABBAABBA", "BAABBAAB"))
+
+
+@pytest.mark.parametrize("rows", [
+    ("ABBA", "BAA"),
+    ("ABA", "BAB"),
+    ("AABB", "BBAA"),
+    ("ABBA",),
+    ("ABCA", "BAAB"),
+    ("", ""),
+])
+def test_unbalanced_orders_are_rejected(rows):
+    with pytest.raises(SizeError):
+        check_rows(rows)
+
+
+def test_pair_counts_fingers_per_side():
+    pair = CommonCentroidPair("pair", width=1.0, length=0.15)
+    assert pair.fingers() == 4
+    assert pair.ports == ("gate_a", "gate_b", "drain_a", "drain_b", "source", "vss")
+
+
+@pytest.mark.parametrize("switches, fingers", [(2, 2), (3, 2), (2, 4)])
+def test_even_finger_counts_share_one_centroid(switches, fingers):
+    order = finger_order(switches, fingers)
+    means = [sum(i for i, s in enumerate(order) if s == k) / fingers for k in range(switches)]
+    assert max(means) - min(means) < 1e-9
+
+
+def test_every_test_cell_has_two_sizes_of_each_kind():
+    kinds = {}
+    for cell in CELLS:
+        sizes = tuple(value for key, value in vars(cell).items() if key != "name")
+        kinds.setdefault(type(cell).__name__, set()).add(sizes)
+    assert set(kinds) == {"CommonCentroidPair", "LatchPair", "ResetSwitches"}
+    assert all(len(sizes) >= 2 for sizes in kinds.values())
