@@ -1,0 +1,221 @@
+Design review
+=============
+
+This table keeps the findings of the design review of the Katrim plan and
+what the project does about each. A finding names the failing case, its
+severity, the fix or the reason for none, and the test or run that covers
+it. Where the covering part is not built yet, the row names the part that
+will carry the test, and that part stands on ``signoff/pending``.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - DR1
+     - A bit switch in series with a side switch leaves a partly connected
+       plate. The differential step falls from about 35 aF to 8 aF, or,
+       with the side device next to the plate, +0 and -0 differ by about
+       20 mV and the transfer is not monotonic.
+     - high
+     - The side is decoded before the banks (trim[k] AND trim_sign, and
+       trim[k] AND NOT trim_sign), one switch a bit, its width scaled with
+       the bit weight. The unit is sized in an AC deck of all four unit
+       states.
+     - The sizing study's four-state unit deck, and the trim bench's DNL
+       and ranges at every corner (both not built yet).
+   * - DR2
+     - The 734 ps decision time of the core alone grows by about 100 ps
+       of clock buffer and 40 ps per fF of bank load at ss_cold, to 960
+       to 1090 ps before wiring.
+     - high
+     - Budget ss_cold with clock buffer, SR latch, bank and wiring, scale
+       pair and tail to hold C/I, and take the stacked cross-coupled pair
+       if needed. The target is 750 ps after extraction.
+     - The sizing report's ss_cold budget, and the decision row at every
+       corner on the extracted netlist (both not built yet).
+   * - DR3
+     - Noise was budgeted from the wrong term. The input pair's channel
+       noise integrated onto dp and dn, about 4kT gamma/(A C), gives 590
+       uV at 27 °C and 680 uV at 125 °C with 10 fF outputs.
+     - high
+     - Size C from noise, A C of at least 110 fF at 125 °C for the limit
+       and about 220 fF for the 350 uV target.
+     - The sizing report's noise estimate and the noise row at every
+       corner (both not built yet).
+   * - DR4
+     - Overdrive applied about zero meets a trip point that 0.05 fF of
+       imbalance moves by 1 mV. A single-row ABBA pair gives one device
+       two drain diffusions and the other one, about 13 mV.
+     - high
+     - Each bench bisects its own trip point. The input pair is a two-row
+       ABBA over BAAB common centroid whose drain wiring is ordered so
+       that both drains see equal metal.
+     - ``tests/test_extracted.py`` compares the extracted wiring and
+       junction capacitance of drain_a and drain_b of pair_w4_l0p15
+       within 1%. The decision and tau benches will carry the trip-point
+       bisection (not built yet).
+   * - DR5
+     - Magic extracts no device from metal fingers and signoff refuses
+       ideal capacitors, so LVS and the schematic cannot see the trim
+       bank. A lifted via on the MSB plates passes LVS.
+     - high
+     - A ratio check on the extracted netlist holds the plate coupling at
+       1:2:4:8:16:32, pre-layout simulation uses the extracted capacitor
+       array cell, and the MSB fault cuts the bit switch, which netgen
+       sees.
+     - The capacitor ratio check and its tests, and the MSB fault against
+       lvs (capacitor array and faults not built yet).
+   * - DR6
+     - Shrinking the latch tail pfets from 2 to 0.42 um adds 112 to 157 ps
+       at ss_cold, so a design at its 750 ps target still passes the
+       1000 ps row under the fault.
+     - high
+     - Name the tail devices in the schematic, keep the fault against the
+       decision row, and add a goal on decision.t_dec_ps at the design
+       target.
+     - The two latch-tail fault entries (not built yet).
+   * - DR7
+     - One switch a unit and the full noise and trim counts at five
+       corners came to about 105 minutes of CI on two cores.
+     - high
+     - One switch a bit, the full noise count only at tt, trim bisections
+       started near the previous code, and the first extracted netlist
+       timed before the counts are fixed.
+     - The CI log's time per step, kept in the README's verification
+       section at each landing.
+   * - DR8
+     - With 5 sigma a side and no systematic offset, losing bit 5 leaves
+       2.46 sigma, so 40 samples catch the opened MSB switch with only
+       about 24% probability.
+     - medium
+     - The patch cuts the shared bit-5 switch of one bank, and goals on
+       trim.range_pos_mv and trim.range_neg_mv fail at every corner
+       under the cut. trim_cover stays and is listed as a miss where the
+       seeds do not catch it.
+     - The MSB fault entries against lvs, the range goals and trim_cover
+       (not built yet).
+   * - DR9
+     - A search that keeps the last code before the flip and a sweep that
+       keeps the smallest residual disagree by one code in about half the
+       samples.
+     - medium
+     - Both use the last code before the decision flips. The residual
+       budget is one step plus DNL, so the step target is 0.6 mV.
+     - proof_calibration on five samples, and unit tests of the search on
+       monotonic and non-monotonic synthetic transfers (not built yet).
+   * - DR10
+     - Device parameters are renumbered on the extracted netlist, and the
+       metastability figure needs results from other benches.
+     - medium
+     - Take gm and C from node-level small-signal runs at the held
+       metastable point, and compute p_err in the tau deck itself.
+     - proof_tau, and a test of C/gm for one inverter pair against a hand
+       calculation (not built yet).
+   * - DR11
+     - p_err below 1e-9 at ss_cold needs the 1 mV decision under about
+       420 ps with tau near 37 ps, which the first design will not reach.
+     - medium
+     - The target is 1e-9 at tt and the fast corners. The stretch row is
+       printed unmet where it misses.
+     - The metastability row at every corner (not built yet).
+
+Cases of the second plan review
+-------------------------------
+
+A second review read the plan and the specification without simulating.
+Each case was then run as the shortest probe that shows it, one block at
+one corner or a calculation, in ``studies/review_cases/``, whose README
+gives each command and its full results. All five cases hold for the plan.
+None of the parts they concern is built yet, so each rule below stands in
+the reason of that part's row on ``signoff/pending`` until the part is
+built with its covering test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - rule for the part, or reason
+     - covered by
+   * - R1
+     - Trim cover and residual are judged at tt only, yet the trim step and
+       range scale with I/gm of the input pair. With a clocked tail, I/gm
+       at ss_cold is 0.69 of tt and at ff_hot 1.35 of tt, so a 0.6 mV step
+       and 37.8 mV range at tt become 0.81 mV at ff_hot and 26.0 mV at
+       ss_cold (``trim_gm.py``).
+     - high
+     - The sizing study sizes the bank for the largest step (ff_hot) and
+       the smallest range (ss_cold) over the five corners. Goals on the
+       trim bench hold step and ranges at every corner, and the long
+       Monte Carlo runs calibration at the worst corners too.
+     - The sizing study, the trim bench's goals and ``make mc`` (not
+       built yet; rows katrim:step:sizing, katrim:bench:trim_transfer and
+       katrim:bench:monte_carlo).
+   * - R2
+     - An unselected plate floats. At ff_hot each fall of dp drives it
+       below ground, the off switch conducts, and the plate climbs over
+       thousands of cycles. The off-state load of one unit falls by 0.39
+       aF by cycle 200 and by 0.61 aF by cycle 2000, still moving, which is
+       25 to 38 aF over 63 units, or 0.5 to 0.8 mV at full code. At tt the
+       load does not move (``floating_plate.py``).
+     - medium
+     - The trim and calib benches measure with the plates freshly
+       switched and after they settle to their periodic state, and hold
+       the residual limit in both. If the two differ, the unselected
+       plates are reset to vss in each clock-low phase.
+     - The trim bench and the calibration routine (not built yet; rows
+       katrim:bench:trim_transfer and katrim:step:calibration).
+   * - R3
+     - The trim bank cannot carry the planned dither. A 2:1 dither at 200
+       mV full scale needs 400 mV, while 63 steps of 0.6 mV give 37.8 mV,
+       and 22.8 mV at most remain about a trim code of +25
+       (``dither_amplitude.py``). The reference thesis (Millimeter-Wave
+       Digital Beamforming using Low-Resolution ADCs, sections 3.2.2 and
+       3.2.3 and chapter 5) reached only 14.6 mV of range on its own bank
+       and names the limited dither amplitude as the cause of residual
+       harmonics.
+     - high
+     - Dither gets its own path, a coarse bank or an input-side DAC sized
+       for the required amplitude, and the fine bank keeps offset only.
+       That is a change to the architecture, and it takes a design review
+       before it is drawn. The comparator layout reserves its connection
+       and load.
+     - The dither adder of the next release and the comparator layout
+       (not built yet; rows katrim:release:dither_adder and
+       katrim:block:comparator_layout).
+   * - R4
+     - The search takes one noiseless decision per trial. With noise of
+       350 uV rms per decision, 2.6% of samples end above 1 mV (65% chance
+       that one of 40 does), and 7.1% at 500 uV. A majority of 9 decisions
+       gives 0.01% and 0.24% (``calibration_noise.py``).
+     - high
+     - Each trial is a majority over a stated number of decisions, chosen
+       from the measured noise, and the datasheet states it. The residual
+       is tested with noise included, with a behavioural model where
+       simulation is too slow.
+     - The calibration routine and its tests (not built yet; row
+       katrim:step:calibration).
+   * - R5
+     - No output load is stated, so the decision time would be signed off
+       with open outputs. An SR latch of minimum NAND gates at ss_cold
+       adds 576 ps to outp and 1246 ps to outn with 25 fF on each output
+       (``sr_latch_load.spice``), more than the 340 ps the review
+       estimated.
+     - high
+     - The pin table and datasheet state a maximum load on outp and outn.
+       The decision, tau and power benches apply it to both outputs, and
+       the comparator buffers its outputs outside the NAND loop where
+       needed.
+     - The comparator schematic and the decision and power benches (not
+       built yet; rows katrim:block:comparator_schematic,
+       katrim:bench:overdrive_recovery and katrim:bench:power).

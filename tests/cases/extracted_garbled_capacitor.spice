@@ -1,0 +1,7 @@
+* pair_small with a garbled capacitor value
+.subckt pair_small gate_a gate_b drain_a drain_b source vss
+X0 drain_a gate_a source vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X2 drain_b gate_b source vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+Cw0 drain_a drain_b 2.9O95e-16
+Cw1 drain_a vss 2e-15
+.ends pair_small

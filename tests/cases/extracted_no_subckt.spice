@@ -1,0 +1,3 @@
+* device and capacitor lines with no .subckt around them
+X0 drain_a gate_a source vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+Cw0 drain_a drain_b 2.9095e-16

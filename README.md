@@ -1,0 +1,53 @@
+# Katrim
+
+Katrim is a trimmable clocked comparator for the front end of a dithered, oversampled 1-bit ADC, and the Python library of analog layout primitives that the comparator is built from. It is drawn on SKY130 with only the nfet_01v8 and pfet_01v8 devices and runs from a 1.8 V supply. Every transistor is placed by one of the project's own generators, which call Magic's sky130 device generators and draw their own wiring. No kit cell or macro is copied.
+
+The library so far holds the common-centroid input pair, the cross-coupled latch pair and the pfet reset switch set, each at two sizes. The comparator itself, its benches and the remaining primitives are still open and are listed in `signoff/pending`.
+
+## Set-up
+
+On a fresh machine two commands do all the set-up.
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and netlist from source into build/ and runs sign-off |
+| `make test` | builds the layouts and netlists it needs and runs the tests with pytest |
+
+`make` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` is signed off. While items of the specification are still on the pending list, the verdict is `SIGNOFF OPEN`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off command: DRC, LVS, extraction and the specification's rows (`signoff help`) |
+| Magic | device generation and layout, through its sky130 device generators |
+| xschem | the schematics, netlisted in batch for LVS |
+| Netgen, KLayout | called by `signoff` for LVS and DRC |
+| ngspice | simulation of benches and of the tests' small decks |
+| the sky130A kit | found under `$PDK_ROOT` (default /opt/pdk) |
+| Python 3.11 | with numpy, scipy, pytest and klayout, all installed from PyPI |
+
+`.ci/run` installs the Python packages and the Debian packages it uses, checks that the other tools are on the path, runs `make test`, rebuilds every layout and netlist from source and runs `signoff run signoff/comparator.toml` whole. It then prints the pending list.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| katrim/ | the Python package: primitives, the list of test cells, the build driver and checks |
+| xschem/ | schematics of the test cells |
+| benches/ | ngspice decks (none yet) |
+| signoff/ | comparator.toml, the copied limits and the pending list |
+| studies/ | probe decks and scripts behind design-review findings |
+| tests/ | pytest tests, with cases/ written here, fixtures/ taken from elsewhere and faults/ |
+| doc/ | primitives manual and the design review table |
+
+## Verification
+
+The figures below come from `.ci/run` on a fresh clone on an 8-core machine (design review DR7 asks for them at each landing).
+
+| step | time |
+|---|---|
+| `make test` | 12 s |
+| build of the six test cells and their netlists | 3 s |
+| `signoff run` (lock, DRC, LVS, extraction, specification) | 6 s |
+| whole `.ci/run`, package installs included | 26 s |
