@@ -59,6 +59,35 @@ reversed, so A and B drains run the same total length of metal1 and
 cross the same buses. The dummies have gate, source and drain tied to the
 tap ring.
 
+The drain balance is checked after extraction by
+``katrim.checks.extracted``, which sums the wiring capacitance that Magic
+extracts on each drain and the zero-bias junction capacitance of the
+drain diffusion, from the extracted area and perimeter and the kit's cj,
+cjsw and cjswg at tt. ``tests/test_extracted.py`` holds the two drains of
+pair_w4_l0p15 within 1% of each other. The test's figures on the landing
+that added the check are given below.
+
+.. list-table:: Drain load of pair_w4_l0p15, tt, zero junction bias
+   :header-rows: 1
+
+   * - net
+     - wiring (fF)
+     - junction (fF)
+     - total (fF)
+   * - drain_a
+     - 6.671
+     - 2.751
+     - 9.422
+   * - drain_b
+     - 6.670
+     - 2.751
+     - 9.421
+
+The junction figure was compared once with simulation for one device of
+1/0.15 um with the extracted 0.29 um2 and 2.58 um of drain diffusion. The
+hand value from the kit's parameters is 0.688 fF, and the junction
+capacitance that ngspice reports for the same device is 0.687 fF.
+
 .. list-table:: Ports
    :header-rows: 1
 

@@ -43,11 +43,13 @@ On a fresh machine two commands do all the set-up.
 
 ## Verification
 
-The figures below come from `.ci/run` on a fresh clone on an 8-core machine (design review DR7 asks for them at each landing).
+The times below were taken on a fresh clone on an 8-core machine, with the build limited to two workers as on a 2-core CI machine. Design review DR7 asks for them at each landing.
 
 | step | time |
 |---|---|
-| `make test` | 12 s |
-| build of the six test cells and their netlists | 3 s |
-| `signoff run` (lock, DRC, LVS, extraction, specification) | 6 s |
-| whole `.ci/run`, package installs included | 26 s |
+| `make test`, with the layouts and netlists it builds | 38 s |
+| build of the six test cells and their netlists | 4 s |
+| `signoff run` (lock, DRC, LVS, extraction, specification) | 5 s |
+| whole `.ci/run`, package installs included | 49 s |
+
+The last `signoff run` ended in `SIGNOFF OPEN`. DRC, LVS and extraction passed on all six cells, and every row of the specification is open on a locked pending row because the comparator is not drawn yet.
