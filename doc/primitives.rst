@@ -129,6 +129,28 @@ tail device can feed each side, as the double-tail latch needs.
    * - vss
      - nfet sources, body and tap ring
 
+Cross-coupled device pair
+-------------------------
+
+``CrossCoupledPair(name, width, length, kind="nfet")`` in the same file
+draws the other form of the latch pair, two devices of one kind whose
+gates sit on each other's drains. It is the regenerative pair that can be
+stacked above the input pair of the preamp. The row, gate jogs, risers and
+metal3 crossing follow the inverter pair, and one tap ring encloses both
+devices. The sources leave on metal2 tracks to either side.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - out_a, out_b
+     - drains, each driving the other side's gate
+   * - source_a, source_b
+     - sources of side A and side B
+   * - vss
+     - body and tap ring (vdd for a pfet pair)
+
 Reset switch set
 ----------------
 
@@ -156,7 +178,7 @@ Test cells
 Each test cell has a layout from its generator and a schematic drawn apart
 in ``xschem/``. The areas are the figures of ``signoff run
 signoff/comparator.toml`` on the landing that added the cells, where all
-six passed DRC, LVS and extraction.
+eight passed DRC, LVS and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -176,6 +198,12 @@ six passed DRC, LVS and extraction.
    * - latch_w2_l0p15
      - latch pair, nfet 2/0.15 um, pfet 4/0.15 um
      - 126.5
+   * - cross_w1_l0p15
+     - cross-coupled nfet pair, 1/0.15 um a side
+     - 49.1
+   * - cross_w2_l0p15
+     - cross-coupled nfet pair, 2/0.15 um a side
+     - 57.0
    * - reset_w1_l0p15
      - two reset switches of 1/0.15 um
      - 33.7

@@ -5,7 +5,7 @@ import pytest
 
 from katrim.primitives import magic
 from katrim.primitives.common_centroid_pair import CommonCentroidPair
-from katrim.primitives.latch_pair import LatchPair
+from katrim.primitives.latch_pair import CrossCoupledPair, LatchPair
 from katrim.primitives.reset_switches import ResetSwitches
 
 CASES = Path(__file__).parent / "cases"
@@ -43,6 +43,8 @@ def test_size_just_below_minimum_raises():
     lambda: CommonCentroidPair("pair", width="wide", length=0.15),
     lambda: CommonCentroidPair("pair", width=1.0, length=0.1502),
     lambda: LatchPair("latch", nfet_width=1.0, pfet_width=2.003, length=0.15),
+    lambda: CrossCoupledPair("cross", width=0.4, length=0.15),
+    lambda: CrossCoupledPair("cross", width=1.0, length=0.15, kind="nmos"),
     lambda: ResetSwitches("reset", width=1.0, length=0.15, count=0),
     lambda: ResetSwitches("reset", width=1.0, length=0.15, fingers=1.5),
     lambda: CommonCentroidPair("1pair", width=1.0, length=0.15),

@@ -46,5 +46,5 @@ def test_every_test_cell_has_two_sizes_of_each_kind():
     for cell in CELLS:
         sizes = tuple(value for key, value in vars(cell).items() if key != "name")
         kinds.setdefault(type(cell).__name__, set()).add(sizes)
-    assert set(kinds) == {"CommonCentroidPair", "LatchPair", "ResetSwitches"}
+    assert set(kinds) == {"CommonCentroidPair", "LatchPair", "CrossCoupledPair", "ResetSwitches"}
     assert all(len(sizes) >= 2 for sizes in kinds.values())

@@ -1,4 +1,4 @@
-"""Cross-coupled inverter pair, mirror symmetric about its vertical axis."""
+"""Cross-coupled pairs, mirror symmetric about their vertical axis."""
 
 from dataclasses import dataclass
 
@@ -81,39 +81,124 @@ class LatchPair:
             track = canvas.paint("metal2", row(supply_y, edge, source.center_x, magic.METAL2_WIDTH))
             canvas.port(net, "metal2", track)
 
-        # gates jog outward, then rise in metal2
+        # gates and drains rise in metal2
         gate_x = {}
-        for side, devices in (("a", (lower_a, upper_a)), ("b", (lower_b, upper_b))):
-            outward = -1 if side == "a" else 1
-            x = devices[0].gate.center_x + outward * (GATE_JOG + magic.VIA1_PAD)
-            gate_x[side] = x
-            for device, y in zip(devices, (lower_gate_y, upper_gate_y)):
-                pad = device.gate
-                canvas.paint("metal1", Box(pad.x0, min(pad.y0, y - magic.VIA1_PAD // 2),
-                                           pad.x1, max(pad.y1, y + magic.VIA1_PAD // 2)))
-                canvas.paint("metal1", row(y, pad.center_x, x, magic.VIA1_PAD))
-                canvas.via1(x, y)
-            canvas.paint("metal2", column(x, lower_gate_y, upper_gate_y, magic.METAL2_WIDTH))
-
-        # drains rise in metal2
         drain_x = {}
         for side, devices in (("a", (lower_a, upper_a)), ("b", (lower_b, upper_b))):
-            lower, upper = (device.drain for device in devices)
-            x = lower.center_x
-            drain_x[side] = x
-            canvas.via1(x, lower.center_y)
-            canvas.via1(upper.center_x, upper.center_y)
-            canvas.paint("metal2", column(x, lower.center_y, upper.center_y, magic.METAL2_WIDTH))
+            lower, upper = devices
+            gate_x[side] = jog_gate(canvas, lower, lower_gate_y, side)
+            jog_gate(canvas, upper, upper_gate_y, side)
+            canvas.paint("metal2", column(gate_x[side], lower_gate_y, upper_gate_y, magic.METAL2_WIDTH))
+            drain_x[side] = lower.drain.center_x
+            canvas.via1(lower.drain.center_x, lower.drain.center_y)
+            canvas.via1(upper.drain.center_x, upper.drain.center_y)
+            canvas.paint("metal2", column(drain_x[side], lower.drain.center_y, upper.drain.center_y,
+                                          magic.METAL2_WIDTH))
 
         # crossing in metal3 between the rings
         middle = (lower_outer.y1 + upper_inner_y0) // 2
-        for net, drain, gate, y in (("out_a", "a", "b", middle - CROSSING_PITCH // 2),
-                                    ("out_b", "b", "a", middle + CROSSING_PITCH // 2)):
-            canvas.via2(drain_x[drain], y)
-            canvas.via2(gate_x[gate], y)
-            line = canvas.paint("metal3", row(y, drain_x[drain], gate_x[gate], magic.METAL3_WIDTH))
-            canvas.port(net, "metal3", line)
+        cross(canvas, drain_x, gate_x, middle - CROSSING_PITCH // 2)
 
         canvas.port("vss", "metal1", column(lower_band.x0, lower_band.y0, lower_band.y1, magic.TAP_METAL))
         canvas.port("vdd", "metal1", column(upper_band.x0, upper_band.y0, upper_band.y1, magic.TAP_METAL))
         return canvas
+
+
+@dataclass(frozen=True)
+class CrossCoupledPair:
+    """Two devices of one kind, each gate on the other's drain.
+
+    This is the regenerative pair that can be stacked above the input pair
+    of the preamp. The sources are separate ports so that each can sit on
+    one drain of the input pair.
+    """
+
+    name: str
+    width: float
+    length: float
+    kind: str = "nfet"
+
+    def __post_init__(self):
+        Canvas(self.name)
+        self.devices()
+
+    def devices(self):
+        return [Device(self.kind, self.width, self.length)]
+
+    @property
+    def body(self):
+        return "vss" if self.kind == "nfet" else "vdd"
+
+    @property
+    def ports(self):
+        return ("out_a", "out_b", "source_a", "source_b", self.body)
+
+    def draw(self, outlines):
+        outline = outlines[self.devices()[0]]
+        canvas = Canvas(self.name)
+
+        # row, drains toward the axis
+        half = outline.body.width // 2 + outline.drain.center_x + GATE_JOG + CLEARANCE
+        side_a = canvas.place(outline, -half, 0)
+        side_b = canvas.place(outline, half, 0, flip_x=True)
+        gate_y = side_a.gate.y1 + GATE_RISE
+        source_y = side_a.source.y0 - magic.TRACK_PITCH
+        crossing_y = gate_y + CROSSING_PITCH
+        inner = Box(side_a.body.x0 - GATE_JOG - CLEARANCE * 2,
+                    source_y - magic.METAL2_WIDTH // 2 - CLEARANCE,
+                    side_b.body.x1 + GATE_JOG + CLEARANCE * 2,
+                    crossing_y + CROSSING_PITCH + magic.VIA2_PAD // 2 + CLEARANCE)
+        band = magic.tap_ring(canvas, inner, "ptap" if self.kind == "nfet" else "ntap")
+
+        # sources out to the sides
+        for device, net, edge in ((side_a, "source_a", inner.x0 + CLEARANCE),
+                                  (side_b, "source_b", inner.x1 - CLEARANCE)):
+            source = device.source
+            canvas.paint("metal1", Box(source.x0, source_y, source.x1, source.y1))
+            canvas.via1(source.center_x, source_y)
+            track = canvas.paint("metal2", row(source_y, edge, source.center_x, magic.METAL2_WIDTH))
+            canvas.port(net, "metal2", track)
+
+        # gates and drains rise in metal2
+        gate_x = {}
+        drain_x = {}
+        top = crossing_y + CROSSING_PITCH
+        for side, device in (("a", side_a), ("b", side_b)):
+            gate_x[side] = jog_gate(canvas, device, gate_y, side)
+            drain_x[side] = device.drain.center_x
+            canvas.via1(drain_x[side], device.drain.center_y)
+            canvas.paint("metal2", column(gate_x[side], gate_y, top, magic.METAL2_WIDTH))
+            canvas.paint("metal2", column(drain_x[side], device.drain.center_y, top, magic.METAL2_WIDTH))
+
+        cross(canvas, drain_x, gate_x, crossing_y)
+        canvas.port(self.body, "metal1", column(band.x0, band.y0, band.y1, magic.TAP_METAL))
+        return canvas
+
+
+def jog_gate(canvas, device, y, side):
+    """Lift a gate pad to height y and jog it outward to a via1.
+
+    The jog keeps the via clear of the drain strip, so a metal2 riser can
+    run beside the drain's own. Returns the x of the via.
+    """
+    outward = -1 if side == "a" else 1
+    x = device.gate.center_x + outward * (GATE_JOG + magic.VIA1_PAD)
+    pad = device.gate
+    canvas.paint("metal1", Box(pad.x0, min(pad.y0, y - magic.VIA1_PAD // 2),
+                               pad.x1, max(pad.y1, y + magic.VIA1_PAD // 2)))
+    canvas.paint("metal1", row(y, pad.center_x, x, magic.VIA1_PAD))
+    canvas.via1(x, y)
+    return x
+
+
+def cross(canvas, drain_x, gate_x, y):
+    """Join each drain riser to the other side's gate riser in metal3.
+
+    out_a runs at y and out_b one crossing pitch above it, so the two
+    outputs differ by that one track position.
+    """
+    for net, drain, gate, height in (("out_a", "a", "b", y), ("out_b", "b", "a", y + CROSSING_PITCH)):
+        canvas.via2(drain_x[drain], height)
+        canvas.via2(gate_x[gate], height)
+        line = canvas.paint("metal3", row(height, drain_x[drain], gate_x[gate], magic.METAL3_WIDTH))
+        canvas.port(net, "metal3", line)

@@ -1,4 +1,4 @@
-* pair_small, written by hand to check the extracted-netlist reader
+* pair_small, a short netlist in the form Magic extracts, for the reader's tests
 .subckt pair_small gate_a gate_b drain_a drain_b
 + source vss
 X0 drain_a gate_a source vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15

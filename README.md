@@ -2,7 +2,7 @@
 
 Katrim is a trimmable clocked comparator for the front end of a dithered, oversampled 1-bit ADC, and the Python library of analog layout primitives that the comparator is built from. It is drawn on SKY130 with only the nfet_01v8 and pfet_01v8 devices and runs from a 1.8 V supply. Every transistor is placed by one of the project's own generators, which call Magic's sky130 device generators and draw their own wiring. No kit cell or macro is copied.
 
-The library so far holds the common-centroid input pair, the cross-coupled latch pair and the pfet reset switch set, each at two sizes. The comparator itself, its benches and the remaining primitives are still open and are listed in `signoff/pending`.
+The library so far holds the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, and the pfet reset switch set, each at two sizes. The comparator itself, its benches and the remaining primitives are still open and are listed in `signoff/pending`.
 
 ## Set-up
 
