@@ -47,9 +47,9 @@ The times below were taken on a fresh clone on an 8-core machine, with the build
 
 | step | time |
 |---|---|
-| `make test`, with the layouts and netlists it builds | 38 s |
-| build of the six test cells and their netlists | 4 s |
+| `make test`, with the layouts and netlists it builds | 31 s |
+| build of the eight test cells and their netlists | 5 s |
 | `signoff run` (lock, DRC, LVS, extraction, specification) | 5 s |
-| whole `.ci/run`, package installs included | 49 s |
+| whole `.ci/run`, package installs included | 41 s |
 
-The last `signoff run` ended in `SIGNOFF OPEN`. DRC, LVS and extraction passed on all six cells, and every row of the specification is open on a locked pending row because the comparator is not drawn yet.
+The last `signoff run` ended in `SIGNOFF OPEN`. DRC, LVS and extraction passed on all eight cells, and every row of the specification is open on a locked pending row because the comparator is not drawn yet.
