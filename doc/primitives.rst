@@ -49,7 +49,10 @@ draws devices A and B as fingers of ``width`` by ``length`` in two rows,
 with one dummy finger at each end of each row. Each row must hold equal
 numbers of A and B fingers at equal mean positions, or the generator
 raises. The lower row is the mirror image of the upper one about the
-routing channel between them.
+routing channel between them. Every finger is its own diffusion with the
+same drain area and perimeter, and the sources of all fingers are joined
+as one net in metal. Instances are named by row, letter and column
+(``upper_A1``, ``lower_B1``, ``upper_D0`` for a dummy).
 
 The channel holds seven metal2 tracks. From the top they are drain A and
 source and drain B for the upper row, a body shield, then drain A, source

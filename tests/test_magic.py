@@ -87,6 +87,14 @@ def test_canvas_without_port_is_refused(tmp_path):
         magic.write_cell(magic.Canvas("empty"), tmp_path)
 
 
+def test_instance_placed_twice_is_refused():
+    canvas = magic.Canvas("cell")
+    outline = magic.Outline("device", *(magic.Box(0, 0, 10, 10),) * 4, None)
+    canvas.place(outline, 0, 0, name="upper_A1")
+    with pytest.raises(magic.LayoutError):
+        canvas.place(outline, 100, 0, name="upper_A1")
+
+
 def test_port_labelled_twice_is_refused():
     canvas = magic.Canvas("cell")
     box = magic.Box(0, 0, 100, 100)

@@ -2,7 +2,7 @@ import pytest
 
 from katrim.cells import CELLS
 from katrim.primitives.common_centroid_pair import CommonCentroidPair, centroids, check_rows
-from katrim.primitives.magic import SizeError
+from katrim.primitives.magic import SizeError, draw_devices
 from katrim.primitives.reset_switches import finger_order
 
 
@@ -26,6 +26,20 @@ def test_longer_rows_keep_equal_centroids():
 def test_unbalanced_orders_are_rejected(rows):
     with pytest.raises(SizeError):
         check_rows(rows)
+
+
+def test_drawn_pair_puts_a_and_b_on_one_centroid_in_each_row(tmp_path):
+    pair = CommonCentroidPair("pair", width=1.0, length=0.15)
+    canvas = pair.draw(draw_devices(pair.devices(), tmp_path))
+    for row in ("upper", "lower"):
+        gates = {}
+        for placed in canvas.instances:
+            position, letter = placed.name.split("_")[0], placed.name.split("_")[1][0]
+            if position == row:
+                gates.setdefault(letter, []).append(placed.gate.center_x)
+        assert len(gates["A"]) == len(gates["B"]) == 2
+        assert sum(gates["A"]) == sum(gates["B"])
+        assert len(gates["D"]) == 2
 
 
 def test_pair_counts_fingers_per_side():

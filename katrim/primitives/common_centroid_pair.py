@@ -78,14 +78,15 @@ class CommonCentroidPair:
         outline = outlines[self.device()]
         canvas = Canvas(self.name)
         pitch = outline.body.width + DIFFUSION_GAP
-        columns = len(self.rows[0]) + 2
 
         # rows about the channel
-        upper = [canvas.place(outline, c * pitch, 0) for c in range(columns)]
+        upper = [canvas.place(outline, c * pitch, 0, name=f"upper_{letter}{c}")
+                 for c, letter in enumerate("D" + self.rows[0] + "D")]
         top_of_channel = upper[0].source.y0 - FIRST_TRACK
         tracks = [top_of_channel - k * magic.TRACK_PITCH for k in range(7)]
         lower_y = tracks[-1] - FIRST_TRACK + outline.source.y0
-        lower = [canvas.place(outline, c * pitch, lower_y, flip_y=True) for c in range(columns)]
+        lower = [canvas.place(outline, c * pitch, lower_y, flip_y=True, name=f"lower_{letter}{c}")
+                 for c, letter in enumerate("D" + self.rows[1] + "D")]
         drain_a_upper, source_upper, drain_b_upper, shield, drain_a_lower, source_lower, drain_b_lower = tracks
 
         gate_a_upper = upper[0].gate.y1 + FIRST_TRACK

@@ -282,8 +282,11 @@ class Canvas:
         self.shapes = []
         self.ports = []
 
-    def place(self, outline, x, y, flip_x=False, flip_y=False):
-        placed = Placed(f"device{len(self.instances)}", outline, x, y, flip_x, flip_y)
+    def place(self, outline, x, y, flip_x=False, flip_y=False, name=None):
+        name = name or f"device{len(self.instances)}"
+        if any(placed.name == name for placed in self.instances):
+            raise LayoutError(f"instance {name} placed twice in {self.name}")
+        placed = Placed(name, outline, x, y, flip_x, flip_y)
         self.instances.append(placed)
         return placed
 
