@@ -23,6 +23,9 @@ def run(deck, corner):
         path.write_text(text)
         result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
 
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {deck} at {corner}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
     figures = {}
     for line in result.stdout.splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
