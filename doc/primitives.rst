@@ -62,34 +62,8 @@ reversed, so A and B drains run the same total length of metal1 and
 cross the same buses. The dummies have gate, source and drain tied to the
 tap ring.
 
-The drain balance is checked after extraction by
-``katrim.checks.extracted``, which sums the wiring capacitance that Magic
-extracts on each drain and the zero-bias junction capacitance of the
-drain diffusion, from the extracted area and perimeter and the kit's cj,
-cjsw and cjswg at tt. ``tests/test_extracted.py`` holds the two drains of
-pair_w4_l0p15 within 1% of each other. The test's figures on the landing
-that added the check are given below.
-
-.. list-table:: Drain load of pair_w4_l0p15, tt, zero junction bias
-   :header-rows: 1
-
-   * - net
-     - wiring (fF)
-     - junction (fF)
-     - total (fF)
-   * - drain_a
-     - 6.671
-     - 2.751
-     - 9.422
-   * - drain_b
-     - 6.670
-     - 2.751
-     - 9.421
-
-The junction figure was compared once with simulation for one device of
-1/0.15 um with the extracted 0.29 um2 and 2.58 um of drain diffusion. The
-hand value from the kit's parameters is 0.688 fF, and the junction
-capacitance that ngspice reports for the same device is 0.687 fF.
+The balance of the two drains after extraction is given under
+`Balance of matched nets`_ below.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -115,8 +89,9 @@ the ring. The pfets sit in an n-tap ring above, mirrored about the channel
 between the rings. Drains and gates rise across the rings in metal2, and
 the two cross connections run in metal3 in the channel. The cross
 connections are on two tracks, so out_a and out_b differ in wiring by one
-track position. The pfet sources are separate ports so that one latch
-tail device can feed each side, as the double-tail latch needs.
+track position, which leaves them 0.08% apart after extraction (see
+`Balance of matched nets`_). The pfet sources are separate ports so that
+one latch tail device can feed each side, as the double-tail latch needs.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -138,9 +113,26 @@ Cross-coupled device pair
 ``CrossCoupledPair(name, width, length, kind="nfet")`` in the same file
 draws the other form of the latch pair, two devices of one kind whose
 gates sit on each other's drains. It is the regenerative pair that can be
-stacked above the input pair of the preamp. The row, gate jogs, risers and
-metal3 crossing follow the inverter pair, and one tap ring encloses both
-devices. The sources leave on metal2 tracks to either side.
+stacked above the input pair of the preamp, where its outputs are the
+preamp outputs dp and dn.
+
+Side B is side A turned by a half turn about the centre of the cell, so
+every shape of out_b is the image of a shape of out_a. Device A has its
+gate contact above and its source leaving below, and device B the
+reverse. out_a runs in one metal2 track below the row from the drain of A
+to the gate of B, and out_b in the matching track above the row from the
+drain of B to the gate of A. source_a leaves on a metal2 track to the
+left below the row and source_b to the right above it. One tap ring
+encloses both devices.
+
+A mirror image about the vertical axis cannot balance the two outputs,
+because each cross connection must pass the axis, and a shape on the axis
+is its own mirror image. The first form of this generator ran both
+crossings in metal3 on two tracks, like the inverter pair, and left out_b
+about 2% heavier than out_a. When the pair sits in a mirror-symmetric
+floor plan, the cells above and below it see out_b and out_a
+respectively, so the block around it should treat both sides of the row
+alike.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -175,13 +167,122 @@ share one centroid along the row.
    * - vdd
      - sources, n-well and tap ring
 
+Balance of matched nets
+-----------------------
+
+Each matched pair of nets is compared after extraction by
+``katrim.checks.extracted``. It sums the wiring capacitance that Magic
+extracts on each net and the zero-bias junction capacitance of every
+drain and source diffusion on it, from the extracted area and perimeter
+and the kit's cj, cjsw and cjswg at tt for each device kind. Gate
+capacitance is left out, so the relative figures below are larger than
+those of the whole node. ``tests/test_extracted.py`` holds each pair
+within 1% of each other, and prints the figures below. They come from
+``python3 -m pytest -s tests/test_extracted.py`` on the landing that
+re-routed the cross-coupled pair.
+
+.. list-table:: Load of matched nets, tt, zero junction bias
+   :header-rows: 1
+
+   * - cell
+     - nets
+     - wiring a, b (fF)
+     - junction each (fF)
+     - difference a - b
+   * - pair_w4_l0p15
+     - drain_a, drain_b
+     - 6.6706, 6.6698
+     - 2.7511
+     - +0.008%
+   * - pair_w8_l0p5
+     - drain_a, drain_b
+     - 8.1092, 8.1083
+     - 5.4170
+     - +0.007%
+   * - latch_w1_l0p15
+     - out_a, out_b
+     - 3.8074, 3.8028
+     - 1.8536
+     - +0.082%
+   * - latch_w2_l0p15
+     - out_a, out_b
+     - 4.7619, 4.7549
+     - 3.6284
+     - +0.084%
+   * - cross_w1_l0p15
+     - out_a, out_b
+     - 1.2497, 1.2497
+     - 0.6878
+     - 0.000%
+   * - cross_w2_l0p15
+     - out_a, out_b
+     - 1.5603, 1.5603
+     - 1.3542
+     - 0.000%
+
+The first form of the cross-coupled pair, with both crossings in metal3,
+was measured by the same test before it was re-routed. out_a and out_b of
+cross_w1_l0p15 carried 2.572 and 2.633 fF, 2.33% apart, and those of
+cross_w2_l0p15 3.548 and 3.614 fF, 1.86% apart.
+
+The difference is referred to the input by hand. A node that is larger
+by a fraction dC/C charges more slowly, like a device whose current is
+smaller by the same fraction, and a gate difference of (I/gm)·dC/C on
+that device cancels it. In the double-tail latch the inverter pair's
+outputs are charged by the latch tail pfets, which are gated by dp and dn
+and conduct at a small overdrive when regeneration starts. I/gm of those
+pfets is then at most about 100 mV (0.2 V of overdrive in the square law,
+and about 35 mV in weak inversion). The latch offset at dp and dn is
+divided by the preamp gain, about 9 in the plan's probe decks.
+
+.. list-table:: Input-referred offset from the extracted imbalance
+   :header-rows: 1
+
+   * - cell
+     - dC/C
+     - offset at dp and dn
+     - at the input
+   * - latch_w1_l0p15
+     - 0.082%
+     - 82 uV
+     - 9 uV
+   * - latch_w2_l0p15
+     - 0.084%
+     - 84 uV
+     - 9 uV
+   * - cross_w1_l0p15, first form
+     - 2.33%
+     - 2.3 mV
+     - 0.26 mV
+   * - cross_w2_l0p15, first form
+     - 1.86%
+     - 1.9 mV
+     - 0.21 mV
+
+The inverter pair stays as drawn, since its 0.08% is well inside the 1%
+that would call for a change. The cross-coupled pair is meant to sit on
+dp and dn themselves, where its imbalance adds to the preamp outputs
+without the gain in between. There, 0.061 and 0.067 fF would each be
+about 1.2 mV by the plan's figure of about 1 mV for 0.05 fF between dp
+and dn. That is why the pair was re-routed, and it now extracts equal to
+the last digit.
+
+The extracted wiring capacitance was compared once with a hand
+calculation in ``tests/test_wiring.py``. A metal3 track of 20 by 0.3 um
+with its tap ring 10 um away, beyond the extraction halo, is drawn and
+extracted by ``signoff extract``. The hand value from the area and
+fringe capacitance of metal3 in the kit's Magic extraction rules (12.37
+aF/um2 and 40.99 aF/um) is 1.738 fF, and the extracted value is the same
+to four digits. The test holds them within 5%, and a value of half or
+twice the hand value fails it.
+
 Test cells
 ----------
 
 Each test cell has a layout from its generator and a schematic drawn apart
 in ``xschem/``. The areas are the figures of ``signoff run
-signoff/comparator.toml`` on the landing that added the cells, where all
-eight passed DRC, LVS and extraction.
+signoff/comparator.toml`` on the landing that re-routed the cross-coupled
+pair, where all eight passed DRC, LVS and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -203,10 +304,10 @@ eight passed DRC, LVS and extraction.
      - 126.5
    * - cross_w1_l0p15
      - cross-coupled nfet pair, 1/0.15 um a side
-     - 49.1
+     - 44.3
    * - cross_w2_l0p15
      - cross-coupled nfet pair, 2/0.15 um a side
-     - 57.0
+     - 52.3
    * - reset_w1_l0p15
      - two reset switches of 1/0.15 um
      - 33.7

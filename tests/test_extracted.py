@@ -30,11 +30,30 @@ SHOWMOD = CASES / "extracted_showmod_good.txt"
 CELL = "pair_w4_l0p15"
 NFET = "sky130_fd_pr__nfet_01v8"
 
-ROUND_JUNCTIONS = {NFET: JunctionParameters(cj=1e-3, cjsw=1e-10, cjswg=2e-10, permod=1, scale=1e-6)}
+PFET = "sky130_fd_pr__pfet_01v8"
+LATCH = CASES / "extracted_latch.spice"
+MATCHED = [
+    ("pair_w4_l0p15", "drain_a", "drain_b"),
+    ("pair_w8_l0p5", "drain_a", "drain_b"),
+    ("latch_w1_l0p15", "out_a", "out_b"),
+    ("latch_w2_l0p15", "out_a", "out_b"),
+    ("cross_w1_l0p15", "out_a", "out_b"),
+    ("cross_w2_l0p15", "out_a", "out_b"),
+]
+
+ROUND_JUNCTIONS = {
+    NFET: JunctionParameters(cj=1e-3, cjsw=1e-10, cjswg=2e-10, permod=1, scale=1e-6),
+    PFET: JunctionParameters(cj=5e-4, cjsw=2e-10, cjswg=1e-10, permod=1, scale=1e-6),
+}
 WIRING_A = 0.5e-15 + 2e-15 + 0.3e-15
 WIRING_B = 0.5e-15 + 1.5e-15
 JUNCTION_A = 1e-3 * (0.29 + 0.5) * 1e-12 + 1e-10 * (2.58 + 3 - 2) * 1e-6 + 2e-10 * 2 * 1e-6
 JUNCTION_B = 1e-3 * (0.29 + 0.1) * 1e-12 + 1e-10 * (2.58 + 1.2 - 2) * 1e-6 + 2e-10 * 2 * 1e-6
+LATCH_WIRING_A = 1.2e-15 + 0.8e-15 + 1.4e-15
+LATCH_WIRING_B = 1.2e-15 + 0.9e-15 + 1.2e-15
+LATCH_NFET = 1e-3 * 0.29 * 1e-12 + 1e-10 * (2.58 - 1) * 1e-6 + 2e-10 * 1 * 1e-6
+LATCH_JUNCTION_A = LATCH_NFET + 5e-4 * 0.6 * 1e-12 + 2e-10 * (4.6 - 2) * 1e-6 + 1e-10 * 2 * 1e-6
+LATCH_JUNCTION_B = LATCH_NFET + 5e-4 * 0.58 * 1e-12 + 2e-10 * (4.58 - 2) * 1e-6 + 1e-10 * 2 * 1e-6
 
 FREQUENCY = 1e6
 AGREEMENT = 0.25
@@ -67,19 +86,19 @@ def run(command):
 
 
 @cache
-def extracted_cell():
+def extracted_cell(cell=CELL):
     for tool in ("magic", "signoff"):
         if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH, so {CELL} cannot be built and extracted")
+            pytest.fail(f"{tool} is not on PATH, so {cell} cannot be built and extracted")
 
     # build only when stale
-    layout = ROOT / "build" / "layout" / f"{CELL}.gds"
+    layout = ROOT / "build" / "layout" / f"{cell}.gds"
     sources = [*(ROOT / "katrim" / "primitives").glob("*.py"), ROOT / "katrim" / "cells.py"]
     newest = max(path.stat().st_mtime for path in sources)
     if not layout.exists() or layout.stat().st_mtime <= newest:
-        run([sys.executable, "-m", "katrim.build", CELL])
-    run(["signoff", "extract", "signoff/comparator.toml", CELL])
-    return ROOT / "build" / "extracted" / f"{CELL}.spice"
+        run([sys.executable, "-m", "katrim.build", cell])
+    run(["signoff", "extract", "signoff/comparator.toml", cell])
+    return ROOT / "build" / "extracted" / f"{cell}.spice"
 
 
 def start_deck(folder, device, drain_area, drain_perimeter):
@@ -306,11 +325,59 @@ def test_kit_without_device_or_corner_raises(device, corner, message):
         kit_junction(device, corner)
 
 
-def test_dr4_input_pair_drains_balance_within_one_percent():
-    balance = drain_balance(extracted_cell(), "drain_a", "drain_b")
+@pytest.mark.parametrize("cell, net_a, net_b", MATCHED)
+def test_matched_nets_balance_within_one_percent(cell, net_a, net_b):
+    balance = drain_balance(extracted_cell(cell), net_a, net_b)
+    print(f"{cell}: {net_a} {balance.a.wiring * 1e15:.4f} + {balance.a.junction * 1e15:.4f} fF, "
+          f"{net_b} {balance.b.wiring * 1e15:.4f} + {balance.b.junction * 1e15:.4f} fF, "
+          f"difference {balance.difference:+.4%}")
     assert balance.a.wiring > 0 and balance.b.wiring > 0
     assert balance.a.junction > 0 and balance.b.junction > 0
     assert balance.within(BALANCE)
+
+
+@pytest.mark.parametrize("swap, sign", [(False, 1), (True, -1)])
+def test_latch_balance_takes_both_device_kinds_in_both_orders(tmp_path, swap, sign):
+    path = LATCH
+    if swap:
+        path = tmp_path / "swapped.spice"
+        text = LATCH.read_text()
+        path.write_text(text.replace("out_a", "out_x").replace("out_b", "out_a").replace("out_x", "out_b"))
+    balance = drain_balance(path, "out_a", "out_b", ROUND_JUNCTIONS)
+    larger, smaller = (balance.a, balance.b) if sign > 0 else (balance.b, balance.a)
+    assert larger.wiring == pytest.approx(LATCH_WIRING_A)
+    assert larger.junction == pytest.approx(LATCH_JUNCTION_A)
+    assert smaller.wiring == pytest.approx(LATCH_WIRING_B)
+    assert smaller.junction == pytest.approx(LATCH_JUNCTION_B)
+    assert sign * balance.difference > BALANCE
+
+
+def test_latch_balance_needs_pfet_junction_parameters():
+    nfet_only = {NFET: ROUND_JUNCTIONS[NFET]}
+    with pytest.raises(ExtractedNetlistError, match=f"no junction parameters given for {PFET}"):
+        drain_balance(LATCH, "out_a", "out_b", nfet_only)
+
+
+@pytest.mark.parametrize("case", ["extracted_garbled_device.spice", "extracted_garbled_capacitor.spice",
+                                  "extracted_empty.spice"])
+def test_balance_on_garbled_netlist_raises(case):
+    with pytest.raises(ExtractedNetlistError):
+        drain_balance(CASES / case, "drain_a", "drain_b", ROUND_JUNCTIONS)
+
+
+def test_balance_on_latch_without_one_output_raises():
+    with pytest.raises(ExtractedNetlistError, match="'out_c' does not appear"):
+        drain_balance(LATCH, "out_a", "out_c", ROUND_JUNCTIONS)
+    with pytest.raises(ExtractedNetlistError, match="'out_c' does not appear"):
+        drain_balance(LATCH, "out_c", "out_b", ROUND_JUNCTIONS)
+
+
+def test_kit_gives_pfet_junction_parameters_at_tt():
+    junction = kit_junction(PFET, "tt")
+    assert junction.cj == pytest.approx(7.408e-4)
+    assert junction.cjsw == pytest.approx(9.92614e-11)
+    assert junction.cjswg == pytest.approx(2.40056e-10)
+    assert junction.permod == 1
 
 
 @pytest.mark.parametrize("larger, inside", [(1.0099, True), (1.0102, False)])

@@ -2,7 +2,8 @@ import pytest
 
 from katrim.cells import CELLS
 from katrim.primitives.common_centroid_pair import CommonCentroidPair, centroids, check_rows
-from katrim.primitives.magic import SizeError, draw_devices
+from katrim.primitives.latch_pair import CrossCoupledPair
+from katrim.primitives.magic import Box, SizeError, draw_devices
 from katrim.primitives.reset_switches import finger_order
 
 
@@ -62,3 +63,19 @@ def test_every_test_cell_has_two_sizes_of_each_kind():
         kinds.setdefault(type(cell).__name__, set()).add(sizes)
     assert set(kinds) == {"CommonCentroidPair", "LatchPair", "CrossCoupledPair", "ResetSwitches"}
     assert all(len(sizes) >= 2 for sizes in kinds.values())
+
+
+def test_cross_coupled_pair_is_its_own_half_turn(tmp_path):
+    pair = CrossCoupledPair("cross", width=1.0, length=0.15)
+    canvas = pair.draw(draw_devices(pair.devices(), tmp_path))
+    shapes = {(layer, box) for layer, box in canvas.shapes}
+    turned = {(layer, Box(-box.x1, -box.y1, -box.x0, -box.y0)) for layer, box in canvas.shapes}
+    assert shapes == turned
+
+    side_a, side_b = canvas.instances
+    assert (side_b.x, side_b.y) == (-side_a.x, -side_a.y)
+    assert (side_a.flip_x, side_a.flip_y, side_b.flip_x, side_b.flip_y) == (False, False, True, True)
+
+    ports = {name: box for name, _, box in canvas.ports}
+    out_a, out_b = ports["out_a"], ports["out_b"]
+    assert out_b == Box(-out_a.x1, -out_a.y1, -out_a.x0, -out_a.y0)

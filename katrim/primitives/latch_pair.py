@@ -111,6 +111,11 @@ class CrossCoupledPair:
     This is the regenerative pair that can be stacked above the input pair
     of the preamp. The sources are separate ports so that each can sit on
     one drain of the input pair.
+
+    Side B is side A turned by a half turn about the cell centre, so each
+    output is the image of the other. A mirror image about the vertical
+    axis cannot serve here, because both cross connections would have to
+    pass through the same points of the axis.
     """
 
     name: str
@@ -137,40 +142,43 @@ class CrossCoupledPair:
         outline = outlines[self.devices()[0]]
         canvas = Canvas(self.name)
 
-        # row, drains toward the axis
+        # row, drains toward the centre
         half = outline.body.width // 2 + outline.drain.center_x + GATE_JOG + CLEARANCE
         side_a = canvas.place(outline, -half, 0)
-        side_b = canvas.place(outline, half, 0, flip_x=True)
-        gate_y = side_a.gate.y1 + GATE_RISE
+        side_b = canvas.place(outline, half, 0, flip_x=True, flip_y=True)
         source_y = side_a.source.y0 - magic.TRACK_PITCH
-        crossing_y = gate_y + CROSSING_PITCH
+        output_y = source_y - magic.TRACK_PITCH
+        reach = max(-output_y, side_a.gate.y1 + GATE_RISE + magic.VIA1_PAD // 2)
         inner = Box(side_a.body.x0 - GATE_JOG - CLEARANCE * 2,
-                    source_y - magic.METAL2_WIDTH // 2 - CLEARANCE,
+                    -reach - magic.METAL2_WIDTH // 2 - CLEARANCE,
                     side_b.body.x1 + GATE_JOG + CLEARANCE * 2,
-                    crossing_y + CROSSING_PITCH + magic.VIA2_PAD // 2 + CLEARANCE)
+                    reach + magic.METAL2_WIDTH // 2 + CLEARANCE)
         band = magic.tap_ring(canvas, inner, "ptap" if self.kind == "nfet" else "ntap")
 
         # sources out to the sides
-        for device, net, edge in ((side_a, "source_a", inner.x0 + CLEARANCE),
-                                  (side_b, "source_b", inner.x1 - CLEARANCE)):
+        for device, net, y, edge in ((side_a, "source_a", source_y, inner.x0 + CLEARANCE),
+                                     (side_b, "source_b", -source_y, inner.x1 - CLEARANCE)):
             source = device.source
-            canvas.paint("metal1", Box(source.x0, source_y, source.x1, source.y1))
-            canvas.via1(source.center_x, source_y)
-            track = canvas.paint("metal2", row(source_y, edge, source.center_x, magic.METAL2_WIDTH))
+            canvas.paint("metal1", Box(source.x0, min(y, source.y0), source.x1, max(y, source.y1)))
+            canvas.via1(source.center_x, y)
+            track = canvas.paint("metal2", row(y, edge, source.center_x, magic.METAL2_WIDTH))
             canvas.port(net, "metal2", track)
 
-        # gates and drains rise in metal2
-        gate_x = {}
-        drain_x = {}
-        top = crossing_y + CROSSING_PITCH
-        for side, device in (("a", side_a), ("b", side_b)):
-            gate_x[side] = jog_gate(canvas, device, gate_y, side)
-            drain_x[side] = device.drain.center_x
-            canvas.via1(drain_x[side], device.drain.center_y)
-            canvas.paint("metal2", column(gate_x[side], gate_y, top, magic.METAL2_WIDTH))
-            canvas.paint("metal2", column(drain_x[side], device.drain.center_y, top, magic.METAL2_WIDTH))
+        # each output below or above the row in metal2
+        for net, drain_side, gate_side, y in (("out_a", side_a, side_b, output_y),
+                                              ("out_b", side_b, side_a, -output_y)):
+            gate_y = (gate_side.gate.y1 + GATE_RISE if gate_side is side_a
+                      else gate_side.gate.y0 - GATE_RISE)
+            gate_x = jog_gate(canvas, gate_side, gate_y, "a" if gate_side is side_a else "b")
+            drain = drain_side.drain
+            canvas.via1(drain.center_x, drain.center_y)
+            canvas.paint("metal2", column(drain.center_x, drain.center_y, y, magic.METAL2_WIDTH))
+            canvas.paint("metal2", column(gate_x, gate_y, y, magic.METAL2_WIDTH))
+            left, right = sorted((drain.center_x, gate_x))
+            line = canvas.paint("metal2", row(y, left - magic.METAL2_WIDTH // 2,
+                                              right + magic.METAL2_WIDTH // 2, magic.METAL2_WIDTH))
+            canvas.port(net, "metal2", line)
 
-        cross(canvas, drain_x, gate_x, crossing_y)
         canvas.port(self.body, "metal1", column(band.x0, band.y0, band.y1, magic.TAP_METAL))
         return canvas
 
