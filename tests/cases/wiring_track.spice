@@ -1,0 +1,2 @@
+.subckt wiring_track track vss
+.ends
