@@ -1,6 +1,6 @@
 unselected trim plate under a switching dp
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param supply=1.8
 .param low=0.2

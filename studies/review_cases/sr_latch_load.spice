@@ -1,6 +1,6 @@
 NAND SR latch delay against output load
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param supply=1.62
 .param edge=50p

@@ -1,6 +1,6 @@
 input pair gm over id at mid-integration
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param supply=1.8
 * A 0.76 um tail gives about 100 uA at tt and keeps that size at every corner.

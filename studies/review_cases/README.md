@@ -4,11 +4,13 @@ This folder holds short probes of five cases that a reviewer raised after readin
 
 ## Running the probes
 
-Every command runs from the top of the repository. The decks default to tt at 27 °C and 1.8 V, except `sr_latch_load.spice`, which is written for ss at -40 °C and 1.62 V. Each runs alone with `ngspice -b`, single-threaded, with no random sources.
+Every command runs from the top of the repository. The decks default to tt at 27 °C and 1.8 V, except `sr_latch_load.spice`, which is written for ss at -40 °C and 1.62 V. Each runs single-threaded, with no random sources.
 
-`corners.py` runs a deck at a named corner. It writes a temporary copy with the `.lib` section, the `.temp` line and the `supply` parameter replaced, runs `ngspice -b` on it and collects every `name = value` line the deck prints.
+The decks give the kit's library as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. ngspice does not expand environment variables in a `.lib` line, so the decks are always run through `corners.py`, which puts in the folder named by PDK_ROOT, or /opt/pdk when PDK_ROOT is unset. If the library file is not there, the runner stops before starting ngspice and names the path it looked for.
 
-The ss models warn of a negative Eta0, and ngspice writes those warnings to bsim4v5.out in the working directory. The file carries no result and can be deleted.
+`corners.py` runs a deck at a named corner. It writes a temporary copy with the kit path filled in and the `.lib` section, the `.temp` line and the `supply` parameter replaced, runs `ngspice -b` on it in a temporary folder and collects every `name = value` line the deck prints. It stops with ngspice's output when ngspice fails or when the deck prints no figures. Run on its own as `python3 studies/review_cases/corners.py DECK [CORNER]`, it prints the figures one per line. Without a corner it fills in only the kit path and runs the deck at the corner written in it.
+
+The ss models warn of a negative Eta0, and ngspice writes those warnings to bsim4v5.out in its working directory. That is the runner's temporary folder, so the file is removed with it and never reaches the repository.
 
 | corner | model section | temperature | supply |
 |---|---|---|---|
@@ -23,7 +25,7 @@ The ss models warn of a negative Eta0, and ngspice writes those warnings to bsim
 | 2 floating trim plates | floating_plate.spice, floating_plate.py | `python3 studies/review_cases/floating_plate.py` | 48 s | yes at ff_hot, no at tt |
 | 3 dither amplitude | dither_amplitude.py | `python3 studies/review_cases/dither_amplitude.py` | under 1 s | yes |
 | 4 calibration under noise | calibration_noise.py | `python3 studies/review_cases/calibration_noise.py` | under 1 s | yes |
-| 5 SR latch output load | sr_latch_load.spice | `ngspice -b studies/review_cases/sr_latch_load.spice` | 6 s | yes, and worse than estimated |
+| 5 SR latch output load | sr_latch_load.spice | `python3 studies/review_cases/corners.py studies/review_cases/sr_latch_load.spice` | 6 s | yes, and worse than estimated |
 
 ## 1 Trim step and range over corners
 
