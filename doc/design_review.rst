@@ -59,9 +59,9 @@ Findings of the plan review
        ABBA over BAAB common centroid whose drain wiring is ordered so
        that both drains see equal metal.
      - ``tests/test_extracted.py`` compares the extracted wiring and
-       junction capacitance of drain_a and drain_b of pair_w4_l0p15
-       within 1%. The decision and tau benches will carry the trip-point
-       bisection (not built yet).
+       junction capacitance of drain_a and drain_b of pair_w4_l0p15 and
+       pair_w8_l0p5 within 1%. The decision and tau benches will carry
+       the trip-point bisection (not built yet).
    * - DR5
      - Magic extracts no device from metal fingers and signoff refuses
        ideal capacitors, so LVS and the schematic cannot see the trim
@@ -133,19 +133,19 @@ Cases of the second plan review
 A second review read the plan and the specification without simulating.
 Each case was then run as the shortest probe that shows it, one block at
 one corner or a calculation, in ``studies/review_cases/``, whose README
-gives each command and its full results. All five cases hold for the plan.
-None of the parts they concern is built yet, so each rule below stands in
-the reason of that part's row on ``signoff/pending`` until the part is
-built with its covering test.
+gives each command and its full results. All five cases hold for the plan
+as it stood, and the plan was changed for each. The change and the part
+that carries it are given below. None of those parts is built yet, so
+each stays on ``signoff/pending`` until it is built with its covering test.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 6 30 8 34 22
 
    * - id
      - failing case
      - severity
-     - rule for the part, or reason
+     - change of plan
      - covered by
    * - R1
      - Trim cover and residual are judged at tt only, yet the trim step and
@@ -154,12 +154,14 @@ built with its covering test.
        and 37.8 mV range at tt become 0.81 mV at ff_hot and 26.0 mV at
        ss_cold (``trim_gm.py``).
      - high
-     - The sizing study sizes the bank for the largest step (ff_hot) and
-       the smallest range (ss_cold) over the five corners. Goals on the
-       trim bench hold step and ranges at every corner, and the long
-       Monte Carlo runs calibration at the worst corners too.
-     - The sizing study, the trim bench's goals and ``make mc`` (not
-       built yet; rows katrim:step:sizing, katrim:bench:trim_transfer and
+     - The lock now judges trim_cover and residual on 40 mismatch samples
+       at tt, ss_cold and ff_hot. The bank is sized for the smallest range
+       and the largest step over the five corners, and step and ranges
+       are judged at every corner. ``make mc`` runs 500 samples at every
+       corner with the same benches.
+     - The trim_cover and residual rows at the three corners, the sizing
+       study, the trim bench's goals and ``make mc`` (rows
+       katrim:step:sizing, katrim:bench:trim_transfer and
        katrim:bench:monte_carlo).
    * - R2
      - An unselected plate floats. At ff_hot each fall of dp drives it
@@ -169,11 +171,13 @@ built with its covering test.
        25 to 38 aF over 63 units, or 0.5 to 0.8 mV at full code. At tt the
        load does not move (``floating_plate.py``).
      - medium
-     - The trim and calib benches measure with the plates freshly
-       switched and after they settle to their periodic state, and hold
-       the residual limit in both. If the two differ, the unselected
-       plates are reset to vss in each clock-low phase.
-     - The trim bench and the calibration routine (not built yet; rows
+     - The sizing study compares the trip point one cycle after a code is
+       set with the trip point after many cycles. Below 0.1 mV apart the
+       plates float and the report says why. Otherwise each deselected
+       plate is returned to vss while the clock is low through one of its
+       bit's own switch fingers (DR12).
+     - The sizing study's fresh and settled trip points, and the trim
+       bench and calibration routine (rows katrim:step:sizing,
        katrim:bench:trim_transfer and katrim:step:calibration).
    * - R3
      - The trim bank cannot carry the planned dither. A 2:1 dither at 200
@@ -185,25 +189,29 @@ built with its covering test.
        and names the limited dither amplitude as the cause of residual
        harmonics.
      - high
-     - Dither gets its own path, a coarse bank or an input-side DAC sized
-       for the required amplitude, and the fine bank keeps offset only.
-       That is a change to the architecture, and it takes a design review
-       before it is drawn. The comparator layout reserves its connection
-       and load.
-     - The dither adder of the next release and the comparator layout
-       (not built yet; rows katrim:release:dither_adder and
-       katrim:block:comparator_layout).
+     - The next release scales the dither to the headroom that the
+       sample's offset code leaves, so the sum never clips (DR16). The
+       behavioural model runs its sweeps with the dither limited to the
+       bank's measured headroom at ss_cold, so the cost of the limit is
+       known. A dither path of larger amplitude is a change of the
+       architecture with its own review. The first layout keeps floor
+       space beside the input pair for it and adds no load to dp and dn.
+     - The dither adder and the behavioural ADC model of the next release,
+       and the comparator layout (rows katrim:release:dither_adder,
+       katrim:release:adc_model and katrim:block:comparator_layout).
    * - R4
      - The search takes one noiseless decision per trial. With noise of
        350 uV rms per decision, 2.6% of samples end above 1 mV (65% chance
        that one of 40 does), and 7.1% at 500 uV. A majority of 9 decisions
        gives 0.01% and 0.24% (``calibration_noise.py``).
      - high
-     - Each trial is a majority over a stated number of decisions, chosen
-       from the measured noise, and the datasheet states it. The residual
-       is tested with noise included, with a behavioural model where
-       simulation is too slow.
-     - The calibration routine and its tests (not built yet; row
+     - Each trial is a majority over an odd number of decisions, chosen
+       from the measured noise and step so that the residual row holds in
+       at least 99.9% of samples, and the datasheet states the count. The
+       signoff decks are noiseless and take one decision a trial. A Python
+       model of the noisy search gives the residual distribution, and a
+       noisy calibration run at tt on one or two samples checks it.
+     - The calibration routine, its model and the noisy run (row
        katrim:step:calibration).
    * - R5
      - No output load is stated, so the decision time would be signed off
@@ -212,10 +220,99 @@ built with its covering test.
        (``sr_latch_load.spice``), more than the 340 ps the review
        estimated.
      - high
-     - The pin table and datasheet state a maximum load on outp and outn.
-       The decision, tau and power benches apply it to both outputs, and
-       the comparator buffers its outputs outside the NAND loop where
-       needed.
-     - The comparator schematic and the decision and power benches (not
-       built yet; rows katrim:block:comparator_schematic,
-       katrim:bench:overdrive_recovery and katrim:bench:power).
+     - Each output may carry up to 25 fF, and every bench loads both
+       outputs with it. An inverter on each NAND output drives the pin, so
+       the load stays outside the NAND loop, and NAND and inverter are
+       sized as a tapered chain. The decision time is taken at the later
+       of the two outputs (DR13).
+     - The comparator schematic and the decision and power benches (rows
+       katrim:block:comparator_schematic, katrim:bench:overdrive_recovery
+       and katrim:bench:power).
+
+Findings of the review of the changed plan
+------------------------------------------
+
+A review of the plan as changed for R1 to R5 worked concrete cases with
+small decks at tt, ss_cold and ff_hot and with a Python model of the noisy
+search. Its five findings are below. None of the covering parts is built
+yet, and each stays on ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - DR12
+     - An extra reset finger on each bit gives bit k 2^k + 1 fingers. With
+       0.1 fF units at tt, the unit step falls from 21.8 aF at bit 5 to
+       11.4 aF at bit 0, the step from code 31 to 32 is 3.9 times the mean
+       (DNL +2.9), and at ff_hot the steps at codes 8, 16 and 32 reach
+       1.05 to 2.3 mV. A finger gated by the buffered clock alone would
+       also conduct during evaluation.
+     - high
+     - Plates float if the trip points one cycle and many cycles after a
+       code differ by less than 0.1 mV. Otherwise the reset goes through
+       one of the bit's own 2^k fingers, gated by (trim[k] AND side) OR
+       clock low, which falls before the tail turns on. The unit deck
+       gains the reset state.
+     - The sizing study's fresh and settled trip points and its unit
+       deck, and the trim bench's DNL at every corner with the trim_dnl
+       row (rows katrim:step:sizing, katrim:bench:trim_transfer and
+       katrim:stretch:trim_dnl).
+   * - DR13
+     - Through a 1/2 um inverter into 25 fF, a minimum NAND loop at
+       ss_cold reaches its outputs in 243 and 343 ps instead of 106 and
+       171 ps on 2 fF. The decision estimate grows from about 1040 ps to
+       about 1200 ps, and a bench that takes the first of the two
+       crossings reads about 100 ps early.
+     - high
+     - NAND and inverter are a tapered chain inside the ss_cold budget,
+       the decision time is taken at the later output, the stacked
+       cross-coupled pair and a larger tail are weighed before the
+       schematic is drawn, and the planned 2 fF of load margin on dp and
+       dn is dropped.
+     - The sizing report's ss_cold budget with the output stage, the
+       decision bench timing the later output, and the decision row at
+       every corner (rows katrim:step:sizing,
+       katrim:block:comparator_schematic and
+       katrim:bench:overdrive_recovery).
+   * - DR14
+     - The lines of the time budget added up to exactly 60 minutes before
+       installation. A noise model fed with each sample's whole trim
+       transfer needs about 770 cycles a sample, about 2.8 CPU hours for
+       40 samples at one corner, and a majority of 7 to 15 noisy
+       decisions a trial makes a calibration 3 to 4 times slower a cycle.
+     - high
+     - The signoff decks are noiseless and take one decision a trial. The
+       model takes step and DNL from the trim bench and each sample's
+       offsets at the found code and its two neighbours. The noisy check
+       runs on one or two samples at tt. Benches get 80 CPU minutes, 40
+       minutes on two cores, which leaves about 10 minutes of the hour.
+     - The README's time per step at each landing, and the calibration
+       model (row katrim:step:calibration).
+   * - DR15
+     - With decisions alternating, one output rises every cycle, so the
+       two 25 fF loads draw 49 uW at ff_cold. The noise-sized preamp adds
+       about 55 uW, the bank's off-state load about 20 uW and a plate
+       reset 35 to 50 uW, about 280 uW in all against the 300 uW limit.
+     - medium
+     - Every line is carried in the power budget, and the preamp and clock
+       path are sized with all of them in place.
+     - The sizing report's power estimate and the power row at every
+       corner (rows katrim:step:sizing and katrim:bench:power).
+   * - DR16
+     - A zero-mean 6-bit dither (-32 to +31) on an offset code of +50
+       clips on 18 of its 64 values and moves the mean code by 2.7 codes,
+       1.6 mV at ff_hot, above the 1 mV residual. At ss_cold the bank
+       spans about 19 mV each side, not the 38 mV of ff_hot.
+     - medium
+     - The dither is scaled to the headroom that the offset code leaves,
+       so the sum never clips, and the model's limited-dither sweeps use
+       the ss_cold headroom.
+     - The adder's tests and the behavioural model's sweeps in the next
+       release (rows katrim:release:dither_adder and
+       katrim:release:adc_model).
