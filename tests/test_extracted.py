@@ -294,11 +294,15 @@ def test_edited_showmod_reports_raise(edit, message):
         parse_showmod(edit(SHOWMOD.read_text()))
 
 
-def test_kit_gives_nfet_junction_parameters_at_tt():
-    junction = kit_junction(NFET, "tt")
-    assert junction.cj == pytest.approx(1.35e-3)
-    assert junction.cjsw == pytest.approx(3.67354e-11)
-    assert junction.cjswg == pytest.approx(2.38233e-10)
+@pytest.mark.parametrize("device, cj, cjsw, cjswg", [
+    (NFET, 1.35e-3, 3.67354e-11, 2.38233e-10),
+    (PFET, 7.408e-4, 9.92614e-11, 2.40056e-10),
+])
+def test_kit_gives_junction_parameters_at_tt(device, cj, cjsw, cjswg):
+    junction = kit_junction(device, "tt")
+    assert junction.cj == pytest.approx(cj)
+    assert junction.cjsw == pytest.approx(cjsw)
+    assert junction.cjswg == pytest.approx(cjswg)
     assert junction.permod == 1
     assert junction.scale == pytest.approx(1e-6)
     assert junction.origin.startswith(f"{kit_library().resolve()} [tt] ")
@@ -370,14 +374,6 @@ def test_balance_on_latch_without_one_output_raises():
         drain_balance(LATCH, "out_a", "out_c", ROUND_JUNCTIONS)
     with pytest.raises(ExtractedNetlistError, match="'out_c' does not appear"):
         drain_balance(LATCH, "out_c", "out_b", ROUND_JUNCTIONS)
-
-
-def test_kit_gives_pfet_junction_parameters_at_tt():
-    junction = kit_junction(PFET, "tt")
-    assert junction.cj == pytest.approx(7.408e-4)
-    assert junction.cjsw == pytest.approx(9.92614e-11)
-    assert junction.cjswg == pytest.approx(2.40056e-10)
-    assert junction.permod == 1
 
 
 @pytest.mark.parametrize("larger, inside", [(1.0099, True), (1.0102, False)])
