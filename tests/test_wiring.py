@@ -1,5 +1,4 @@
 import math
-import os
 import shutil
 import subprocess
 import tomllib
@@ -50,8 +49,7 @@ class Metal3:
 
 
 def kit_tech():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    return magic.Kit().magicrc().with_name("sky130A.tech")
 
 
 def read_metal3(path):
