@@ -6,7 +6,7 @@ SIGNOFF_CONFIG = signoff/comparator.toml
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/schematic/%.spice,$(schematics))
 
-.PHONY: all layouts netlists signoff test clean
+.PHONY: all layouts netlists signoff test sizing clean
 
 all: signoff
 
@@ -29,6 +29,10 @@ signoff: layouts netlists
 
 test: layouts netlists
 	$(PYTHON) -m pytest -q tests
+
+# The sizing study rewrites doc/sizing.md and katrim/sizing_result.toml, which are committed.
+sizing:
+	$(PYTHON) -m katrim.sizing --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,3 @@
+chosen = "stacked"
+[sizes
+input_width = 32

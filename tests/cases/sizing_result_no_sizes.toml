@@ -1,0 +1,2 @@
+# a sizing result without its sizes
+chosen = "stacked"

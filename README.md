@@ -2,7 +2,7 @@
 
 Katrim is a trimmable clocked comparator for the front end of a dithered, oversampled 1-bit ADC, and the Python library of analog layout primitives that the comparator is built from. It is drawn on SKY130 with only the nfet_01v8 and pfet_01v8 devices and runs from a 1.8 V supply. Every transistor is placed by one of the project's own generators, which call Magic's sky130 device generators and draw their own wiring. No kit cell or macro is copied.
 
-The library so far holds the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, and the pfet reset switch set, each at two sizes. The comparator itself, its benches and the remaining primitives are still open and are listed in `signoff/pending`.
+The library so far holds the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, and the pfet reset switch set, each at two sizes. The sizing study (`katrim/sizing.py`) has settled the sizes that the comparator's schematic will take, and its report is `doc/sizing.md`. The comparator itself, its benches and the remaining primitives are still open and are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -12,6 +12,8 @@ On a fresh machine two commands do all the set-up.
 |---|---|
 | `make` | builds every layout and netlist from source into build/ and runs sign-off |
 | `make test` | builds the layouts and netlists it needs and runs the tests with pytest |
+
+`make sizing` reruns the sizing study. It is not part of `make`, because it takes about eight minutes on eight cores (`make sizing JOBS=8`) and rewrites the committed `doc/sizing.md`, `doc/sizing_runs.json` and `katrim/sizing_result.toml`. Its tests run with `make test`.
 
 `make` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` is signed off. While items of the specification are still on the pending list, the verdict is `SIGNOFF OPEN`.
 
@@ -33,13 +35,13 @@ On a fresh machine two commands do all the set-up.
 
 | folder | contents |
 |---|---|
-| katrim/ | the Python package: primitives, the list of test cells, the build driver and checks |
+| katrim/ | the Python package: primitives, the list of test cells, the build driver, checks, the sizing study and its probe decks |
 | xschem/ | schematics of the test cells |
 | benches/ | ngspice decks (none yet) |
 | signoff/ | comparator.toml, the copied limits and the pending list |
 | studies/ | probe decks and scripts behind design-review findings |
 | tests/ | pytest tests, with cases/ written here, fixtures/ taken from elsewhere and faults/ |
-| doc/ | primitives manual and the design review table |
+| doc/ | primitives manual, sizing report and the design review table |
 
 ## Verification
 
