@@ -29,8 +29,12 @@ Findings of the plan review
        trim[k] AND NOT trim_sign), one switch a bit, its width scaled with
        the bit weight. The unit is sized in an AC deck of all four unit
        states.
-     - The sizing study's four-state unit deck, and the trim bench's DNL
-       and ranges at every corner (both not built yet).
+     - ``tests/test_trim_unit.py`` holds the step of the four-state deck
+       to Cu Cu/(Cu+Cp) and shows the series form's three off states
+       apart. The sizing runs unit_tt, unit_ff_hot and unit_ss_cold give
+       a step of 184 aF decoded against 85 aF in series at tt
+       (``doc/sizing.md``). The trim bench's DNL and ranges at every
+       corner are not built yet.
    * - DR2
      - The 734 ps decision time of the core alone grows by about 100 ps
        of clock buffer and 40 ps per fF of bank load at ss_cold, to 960
@@ -39,8 +43,12 @@ Findings of the plan review
      - Budget ss_cold with clock buffer, SR latch, bank and wiring, scale
        pair and tail to hold C/I, and take the stacked cross-coupled pair
        if needed. The target is 750 ps after extraction.
-     - The sizing report's ss_cold budget, and the decision row at every
-       corner on the extracted netlist (both not built yet).
+     - The sizing runs decision_ss_cold_code_0 and
+       decision_ss_cold_code_63 put the probe at 1407 and 1576 ps at
+       ss_cold with the clock buffer, the bank, 2 fF a node and 25 fF on
+       each output, and ``doc/sizing.md`` splits it by stage. The row is
+       a risk. The decision row at every corner on the extracted netlist
+       is not built yet.
    * - DR3
      - Noise was budgeted from the wrong term. The input pair's channel
        noise integrated onto dp and dn, about 4kT gamma/(A C), gives 590
@@ -48,8 +56,11 @@ Findings of the plan review
      - high
      - Size C from noise, A C of at least 110 fF at 125 °C for the limit
        and about 220 fF for the 350 uV target.
-     - The sizing report's noise estimate and the noise row at every
-       corner (both not built yet).
+     - The sizing runs input, preamp and node at tt, ss_hot and ff_hot
+       give 135 to 179 uV from the gain of plain integration (A C of 458
+       fF at ff_hot), and ``test_noise_against_a_hand_value`` in
+       ``tests/test_sizing.py`` checks the formula. The noise row at
+       every corner is not built yet.
    * - DR4
      - Overdrive applied about zero meets a trip point that 0.05 fF of
        imbalance moves by 1 mV. A single-row ABBA pair gives one device
@@ -109,8 +120,11 @@ Findings of the plan review
      - medium
      - Both use the last code before the decision flips. The residual
        budget is one step plus DNL, so the step target is 0.6 mV.
-     - proof_calibration on five samples, and unit tests of the search on
-       monotonic and non-monotonic synthetic transfers (not built yet).
+     - The sizing runs trip_CORNER_code_1, _63 and _-63 give a largest
+       first step of 0.58 mV at ff_hot and a mean step of 0.47 mV there
+       (``doc/sizing.md``). proof_calibration on five samples and unit
+       tests of the search on monotonic and non-monotonic synthetic
+       transfers are not built yet.
    * - DR10
      - Device parameters are renumbered on the extracted netlist, and the
        metastability figure needs results from other benches.
@@ -160,9 +174,8 @@ each stays on ``signoff/pending`` until it is built with its covering test.
        are judged at every corner. ``make mc`` runs 500 samples at every
        corner with the same benches.
      - The trim_cover and residual rows at the three corners, the sizing
-       study, the trim bench's goals and ``make mc`` (rows
-       katrim:step:sizing, katrim:bench:trim_transfer and
-       katrim:bench:monte_carlo).
+       study (``doc/sizing.md``), the trim bench's goals and ``make mc``
+       (rows katrim:bench:trim_transfer and katrim:bench:monte_carlo).
    * - R2
      - An unselected plate floats. At ff_hot each fall of dp drives it
        below ground, the off switch conducts, and the plate climbs over
@@ -177,7 +190,7 @@ each stays on ``signoff/pending`` until it is built with its covering test.
        plate is returned to vss while the clock is low through one of its
        bit's own switch fingers (DR12).
      - The sizing study's fresh and settled trip points, and the trim
-       bench and calibration routine (rows katrim:step:sizing,
+       bench and calibration routine (doc/sizing.md, rows
        katrim:bench:trim_transfer and katrim:step:calibration).
    * - R3
      - The trim bank cannot carry the planned dither. A 2:1 dither at 200
@@ -259,10 +272,14 @@ yet, and each stays on ``signoff/pending`` until it is.
        one of the bit's own 2^k fingers, gated by (trim[k] AND side) OR
        clock low, which falls before the tail turns on. The unit deck
        gains the reset state.
-     - The sizing study's fresh and settled trip points and its unit
-       deck, and the trim bench's DNL at every corner with the trim_dnl
-       row (rows katrim:step:sizing, katrim:bench:trim_transfer and
-       katrim:stretch:trim_dnl).
+     - The sizing study's plate run, which found the bank's off-state load
+       drifting by 3.6 fF over 2000 cycles at ff_hot, about 10 mV at full
+       code, so the plates are reset through one finger a bit. The study
+       converted the drift to millivolts with its measured sensitivity
+       and did not bisect a settled trip point, and its unit deck has no
+       reset state. The trim bench's DNL at every corner with the
+       trim_dnl row (rows katrim:bench:trim_transfer and
+       katrim:stretch:trim_dnl) is not built yet.
    * - DR13
      - Through a 1/2 um inverter into 25 fF, a minimum NAND loop at
        ss_cold reaches its outputs in 243 and 343 ps instead of 106 and
@@ -277,7 +294,7 @@ yet, and each stays on ``signoff/pending`` until it is.
        dn is dropped.
      - The sizing report's ss_cold budget with the output stage, the
        decision bench timing the later output, and the decision row at
-       every corner (rows katrim:step:sizing,
+       every corner (doc/sizing.md, rows
        katrim:block:comparator_schematic and
        katrim:bench:overdrive_recovery).
    * - DR14
@@ -303,7 +320,7 @@ yet, and each stays on ``signoff/pending`` until it is.
      - Every line is carried in the power budget, and the preamp and clock
        path are sized with all of them in place.
      - The sizing report's power estimate and the power row at every
-       corner (rows katrim:step:sizing and katrim:bench:power).
+       corner (doc/sizing.md and row katrim:bench:power).
    * - DR16
      - A zero-mean 6-bit dither (-32 to +31) on an offset code of +50
        clips on 18 of its 64 values and moves the mean code by 2.7 codes,
@@ -316,3 +333,138 @@ yet, and each stays on ``signoff/pending`` until it is.
      - The adder's tests and the behavioural model's sweeps in the next
        release (rows katrim:release:dither_adder and
        katrim:release:adc_model).
+
+Findings of the review of the sizing study
+------------------------------------------
+
+The sizing study (``doc/sizing.md``) took the stacked cross-coupled pair,
+reversed the order of the two pfets in each half of the latch, added a
+plate reset, and set the bank's unit. A review of the changed plan was given
+the specification, the plan and a list of those changes with the study's
+first figures, and no code. It rebuilt the core in its own probe decks
+without the SR latch and ran six of them at tt, ss_cold and ff_hot. Its
+findings, with the figures it reported, are below. Each fix was then run in
+the study, whose figures in the last column come from the committed runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - CR1
+     - One decision moved the next. With the same input in both cycles, every
+       input from +0.5 to +2.0 mV decided negative at tt, and the edge of
+       the wrong band was at 2.4 mV at tt and 7.8 mV at ss_cold. The
+       decision bench's other-sign order hides it.
+     - high
+     - The probe confirmed it, with a constant +1 mV deciding alternately
+       high and low. The input drains and the loaded dp and dn did not
+       return to one level within the reset phase. The input drains now
+       have 1 um reset pfets and an equalizing pfet, and dp and dn an
+       equalizing pfet. Weaker input-drain resets were faster at ss_cold
+       but left up to 15 mV of memory there.
+     - The sizing runs memory_CORNER, which bisect the trip point with a
+       full-scale cycle of each sign before every trial, give at most
+       0.1 mV between the two, and the decision runs' repeated-sign copies
+       decide correctly at every corner. The decision bench is to repeat
+       the sign too (row katrim:bench:overdrive_recovery).
+   * - CR2
+     - The decision row fails on the study's own figures, and the 978 ps
+       that chose the candidate came from a bank of 0.15 fF units.
+     - high
+     - The final runs time the chosen bank and plate reset, 1407 ps at
+       code zero and 1576 ps at full code at ss_cold. The second
+       evaluation is stretched so that a decision slower than half a
+       period is still timed, and the report says so. The row stays a
+       risk.
+     - The decision row at every corner on the extracted netlist (rows
+       comparator:spec:decision and katrim:bench:overdrive_recovery).
+   * - CR3
+     - At 1.98 V and 500 MHz, 300 uW pays for about 153 fF of full-swing
+       charge a cycle. Clock, logic and output lines take 225 uW, the
+       preamp 251 uW, and the half-size candidate still drew 341 uW.
+     - high
+     - No fix within this plan. The final runs give 517 uW at ff_cold and
+       583 uW at ff_hot, split by supply line in the report. Reaching the
+       limit needs a change of the plan or of the lock, which this study
+       cannot make, and the row stays a risk.
+     - The power row at every corner (rows comparator:spec:power and
+       katrim:bench:power).
+   * - CR4
+     - The first step exceeded the mean step at every corner, a DNL of +0.43
+       to +0.69 at code 1, and the unit was set from a predicted step.
+     - medium
+     - The unit is still set from the sensitivity at the steepest corner,
+       because the smallest range has only 24 % in hand. The report gives
+       the simulated first and mean steps at every corner and the ratio to
+       the prediction. With the final bank the first step at ss_cold is
+       negative, so the transfer is not monotonic there.
+     - The trim bench's DNL at every corner (rows
+       katrim:bench:trim_transfer and katrim:stretch:trim_dnl).
+   * - CR5
+     - 4kT gamma/(A C) with the transient A of a regenerating preamp
+       understates the noise, and trnoise at the input gates alone misses
+       the stacked pair's own noise.
+     - medium
+     - The study now carries the noise from the gain of plain integration,
+       gm times the integration time over C, 135 to 179 uV, and prints the
+       transient figure beside it as a lower bound.
+     - The noise bench, which is to place trnoise on the stacked pair as
+       well (row katrim:bench:noise).
+   * - CR6
+     - p_err is about 5e-3 at ss_cold and about 8e-6 at tt, so the target
+       of 1e-9 at tt and the fast corners is not reachable.
+     - medium
+     - No change. The metastability row is a stretch row and is printed
+       unmet where it misses.
+     - The metastability row (row katrim:stretch:metastability).
+   * - CR7
+     - The tau from the slope depends on the overdrive range of the fit,
+       58 ps from 10 to 30 uV and 37 ps from 1 to 10 mV at tt, against
+       58 ps from C/g.
+     - low
+     - The tau bench fixes its fit range before proof_tau is judged.
+     - proof_tau (rows comparator:spec:proof_tau and
+       katrim:bench:decision_vs_overdrive).
+   * - CR8
+     - A plate-reset gate driven from the clock pin loads the pin with more
+       than one inverter, and one reset finger a bit puts its switching
+       charge on plates that are not binary weighted.
+     - medium
+     - The probe now drives the reset fingers from the first clock
+       inverter's output, standing in for a pass gate on each bit, so the
+       pin keeps one inverter input and the fingers open before the tail
+       turns on. Driving every finger instead started the reset phase half
+       a nanosecond late at ss_cold. The non-binary charge stays, and the
+       first step at ss_cold is negative.
+     - The trim bench's DNL (rows katrim:bench:trim_transfer and
+       katrim:stretch:trim_dnl).
+   * - CR9
+     - The Monte Carlo covers the input pair only. A 10 mV shift on one
+       stacked gate moved the trip point about 0.9 mV at tt, which would
+       take the offset sigma from 1.4 to about 1.7 mV.
+     - medium
+     - The study keeps the input-pair Monte Carlo that the issue asks for
+       and reports the cover margin for it alone. The Monte Carlo bench
+       draws mismatch in the whole comparator.
+     - trim_cover at tt, ss_cold and ff_hot (rows
+       comparator:spec:trim_cover and katrim:bench:monte_carlo).
+   * - CR10
+     - The latch-tail fault leans on a goal at 750 ps, which the design does
+       not meet.
+     - medium
+     - The sizing result gives, at every corner, a decision goal of 1.1
+       times the probe's figure, which the schematic's bench sets again
+       from its own.
+     - The latch-tail fault entry (row katrim:fault:latch_tail_shrunk).
+   * - CR11
+     - Kickback was not simulated. Each input device has about 135 fF of
+       gate, and the input drains finish about 1.8 V apart.
+     - medium
+     - No change in the study, which ran no kickback deck.
+     - The kickback bench and row (rows katrim:bench:kickback and
+       katrim:stretch:kickback).
