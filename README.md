@@ -45,13 +45,14 @@ On a fresh machine two commands do all the set-up.
 
 ## Verification
 
-The times below were taken on a fresh clone on an 8-core machine, with the build limited to two workers as on a 2-core CI machine. Design review DR7 and DR14 ask for them at each landing. The previous landing's `make test` took 52 s on the same machine at the same time, against the 31 s recorded then. The balance tests of this landing add about 34 s, since they extract six cells and read the pfet junction parameters from the kit, and each ngspice run spends about 10 s loading the kit's library.
+The times below were taken on a fresh clone on an 8-core machine, with the build limited to two workers as on a 2-core CI machine. Design review DR7 and DR14 ask for them at each landing. The sizing study's tests add about three minutes to `make test`, since they run the input pair's Monte Carlo at three sizes, the trim unit and plate decks, the tau method on a latch of known tau, and one decision run on the committed sizes. pytest runs one test at a time, so `make test` now uses about all of the five minutes that the budget gives to build and pytest.
 
 | step | time |
 |---|---|
-| `make test`, with the layouts and netlists it builds | 86 s |
-| build of the eight test cells and their netlists | 7 s |
+| `make test`, with the layouts and netlists it builds | 284 s |
+| build of the eight test cells and their netlists | 8 s |
 | `signoff run` (lock, DRC, LVS, extraction, specification) | 10 s |
-| whole `.ci/run`, package installs included, building on all eight cores as CI does | 110 s |
+| whole `.ci/run`, package installs included, building on all eight cores as CI does | 294 s |
+| `make sizing JOBS=8`, not part of CI | 604 s |
 
 The last `signoff run` ended in `SIGNOFF OPEN`. The lock check passed on the revised lock, DRC, LVS and extraction passed on all eight cells, and every row of the specification is open on a locked pending row because the comparator is not drawn yet.
