@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import os
+import re
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -32,6 +33,11 @@ SIGMA_COVER = 5
 DRIFT_CYCLES = 2000
 EXTRA_CAP_FF = 1.0
 HOT_CORNERS = ("tt", "ss_hot", "ff_hot")
+# The test cells take 10.5 to 13 um2 of layout, taps and local wiring included, per um of device width, and
+# metal-finger capacitors about 0.1 fF/um2. Rings, dummies and routing are taken as a third on top.
+AREA_PER_WIDTH_UM = 12.0
+FINGER_CAP_FF_PER_UM2 = 0.1
+AREA_OVERHEAD = 1 / 3
 GOAL_DECISION_SHARE = 1.1
 GOAL_RANGE_SHARE = 0.75
 # The plate's own wiring to ground is not drawn yet. A third of the unit is taken for it, a typical share for
@@ -362,6 +368,7 @@ def summarise(results):
         "power": {name: {**lines, "total_uw": sum(lines.values())} for name, lines in power.items()},
         "budget": budget, "worst_budget": worst_budget, "unit": unit_runs, "drift": drift, "drift_mv": drift_mv,
         "plates_float": results["plates"]["plate_reset"] == "none", "sizes": sizes,
+        "area": area_estimate(sizes),
     })
     return summary
 
@@ -667,6 +674,19 @@ def report(results, summary):
     out.append(table(["corner", "output line (uW)", "25 fF loads by C V^2 f (uW)"],
                      [[name, number(power[name]["vdd_output_uw"]), number(hand[name])] for name in power]))
 
+    area = summary["area"]
+    out.append("## Area\n")
+    out.append(f"The area is a hand estimate, not a run. The probe's devices add up to {number(area['width_um'])} um "
+               f"of width, and the test cells of the primitives take {AREA_PER_WIDTH_UM:g} um2 per um of width with "
+               f"their taps and local wiring. The two banks hold {number(2 * 63 * sizes.unit_cap)} fF, taken at "
+               f"{FINGER_CAP_FF_PER_UM2:g} fF/um2 of metal fingers. Guard rings, dummy fingers and routing are "
+               f"taken as {AREA_OVERHEAD:.2f} on top.\n")
+    out.append(table(["part", "area (um2)"],
+                     [["devices", number(area["devices_um2"])], ["capacitor arrays", number(area["capacitors_um2"])],
+                      ["with rings, dummies and routing", number(area["total_um2"])],
+                      ["to the 10000 um2 limit", margin(area["total_um2"], limits["area"]["max"])],
+                      ["to the 5000 um2 target", margin(area["total_um2"], AREA_TARGET_UM2)]]))
+
     out.append("## Binding rows\n")
     slow_name, slow_value = summary["worst_budget"]
     noisy_name, noisy_value = summary["noisiest"]
@@ -682,9 +702,11 @@ def report(results, summary):
          f"{least_name}", margin(least_value, summary["cover_need_mv"], upper=False)],
         ["residual", f"{limits['residual']['max']} mV", f"{number(step_value)} mV step at {step_name}, DNL not "
          "estimated", margin(step_value, limits["residual"]["max"])],
+        ["area", f"{limits['area']['max']} um2", f"{number(summary['area']['total_um2'])} um2 by hand estimate",
+         margin(summary["area"]["total_um2"], limits["area"]["max"])],
     ]
     out.append(table(["row", "limit", "estimate", "margin"], binding))
-    out.append("The area row waits for the layout. No 1 mV decision of the decision runs was wrong at any corner, "
+    out.append("No 1 mV decision of the decision runs was wrong at any corner, "
                "in either order or with the sign repeated, which is the decision_correct row's estimate. A row "
                "with a negative margin is a risk carried into the schematic.\n")
 
@@ -706,6 +728,30 @@ def goals(row):
     return {"decision_ps_max": math.ceil(GOAL_DECISION_SHARE * row["decision_ps"] / 10) * 10,
             "range_positive_mv_min": GOAL_RANGE_SHARE * row["range_positive_mv"],
             "range_negative_mv_min": GOAL_RANGE_SHARE * row["range_negative_mv"]}
+
+
+def device_width(netlist):
+    """Total drawn width in um of the kit devices of a netlist."""
+    total = 0.0
+    for line in netlist.splitlines():
+        if line.startswith("x") and (comparator.NFET in line or comparator.PFET in line):
+            match = re.search(r"\bw=([0-9.eE+-]+)", line)
+            if not match:
+                raise SizingError(f"device without a width: {line}")
+            total += float(match.group(1))
+    if total <= 0:
+        raise SizingError("the netlist holds no device")
+    return total
+
+
+def area_estimate(sizes):
+    """Layout area in um2 from the probe's device width and the two banks' capacitance."""
+    width = device_width(comparator.core(sizes, 0))
+    capacitance = 2 * (2 ** comparator.BITS - 1) * sizes.unit_cap
+    devices = AREA_PER_WIDTH_UM * width
+    capacitors = capacitance / FINGER_CAP_FF_PER_UM2
+    return {"width_um": width, "devices_um2": devices, "capacitors_um2": capacitors,
+            "total_um2": (devices + capacitors) * (1 + AREA_OVERHEAD)}
 
 
 def load_result(path=RESULT):
@@ -760,6 +806,7 @@ def result_file(results, summary):
     lines.append(f"least_range_mv = {least_value:.4g}")
     lines.append(f"largest_step_mv = {summary['largest_step'][1]:.4g}")
     lines.append(f"plate_drift_mv = {summary['drift_mv']:.4g}")
+    lines.append(f"area_um2 = {summary['area']['total_um2']:.4g}")
     for name, row in rows.items():
         lines.append("")
         lines.append(f"[goals.{name}]")

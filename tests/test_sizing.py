@@ -230,3 +230,29 @@ def test_committed_sizes_still_decide_at_tt(tmp_path):
                         comparator.DECISION_TIMES)
     assert figures["wrong"] == 0 and figures["repeated_wrong"] == 0
     assert sizing.decision_ps(figures) == pytest.approx(recorded, rel=0.02)
+
+
+def test_device_width_sums_kit_devices_only():
+    netlist = "\n".join([
+        "xa d g s b sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2",
+        "xb d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1",
+        "cwire d 0 2f",
+    ])
+    assert sizing.device_width(netlist) == pytest.approx(3.5)
+
+    with pytest.raises(sizing.SizingError):
+        sizing.device_width("cwire d 0 2f")
+    with pytest.raises(sizing.SizingError):
+        sizing.device_width("xa d g s b sky130_fd_pr__nfet_01v8 l=0.15")
+
+
+def test_area_estimate_against_a_hand_value():
+    sizes = sizing.load_result()
+    area = sizing.area_estimate(sizes)
+
+    # 126 units of unit_cap fF at 0.1 fF/um2, devices at 12 um2 per um, a third on top of both
+    capacitors = 126 * sizes.unit_cap / 0.1
+    devices = 12 * area["width_um"]
+    assert area["capacitors_um2"] == pytest.approx(capacitors)
+    assert area["total_um2"] == pytest.approx((devices + capacitors) * 4 / 3)
+    assert 150 < area["width_um"] < 300

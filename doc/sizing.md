@@ -199,6 +199,18 @@ With the decisions alternating, one output rises every cycle, so the two 25 fF l
 | ff_cold | 62.3 | 49.0 |
 | ff_hot | 69.1 | 49.0 |
 
+## Area
+
+The area is a hand estimate, not a run. The probe's devices add up to 206 um of width, and the test cells of the primitives take 12 um2 per um of width with their taps and local wiring. The two banks hold 53.0 fF, taken at 0.1 fF/um2 of metal fingers. Guard rings, dummy fingers and routing are taken as 0.33 on top.
+
+| part | area (um2) |
+|---|---|
+| devices | 2469 |
+| capacitor arrays | 530 |
+| with rings, dummies and routing | 3999 |
+| to the 10000 um2 limit | +60 % |
+| to the 5000 um2 target | +20 % |
+
 ## Binding rows
 
 | row | limit | estimate | margin |
@@ -208,8 +220,9 @@ With the decisions alternating, one output rises every cycle, so the two 25 fF l
 | power | 300 uW | 583 uW at ff_hot | -94 % |
 | trim_cover | 0 mV | 1.7 mV for a five-sigma sample at ss_cold | +24 % |
 | residual | 1.0 mV | 0.581 mV step at ff_hot, DNL not estimated | +42 % |
+| area | 10000 um2 | 3999 um2 by hand estimate | +60 % |
 
-The area row waits for the layout. No 1 mV decision of the decision runs was wrong at any corner, in either order or with the sign repeated, which is the decision_correct row's estimate. A row with a negative margin is a risk carried into the schematic.
+No 1 mV decision of the decision runs was wrong at any corner, in either order or with the sign repeated, which is the decision_correct row's estimate. A row with a negative margin is a risk carried into the schematic.
 
 ## Targets for later goals
 
