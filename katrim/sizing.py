@@ -327,16 +327,17 @@ def summarise(results):
     for name, corner in corners.items():
         bias, preamp, node, tau = runs[f"input_{name}"], runs[f"preamp_{name}"], runs[f"node_{name}"], runs[f"tau_{name}"]
         decision = runs[f"decision_{name}_code_0"]
-        step = runs[f"trip_{name}_code_1"]["trip_mv"] - decision["trip_mv"]
-        range_positive = runs[f"trip_{name}_code_63"]["trip_mv"] - decision["trip_mv"]
-        range_negative = decision["trip_mv"] - runs[f"trip_{name}_code_-63"]["trip_mv"]
+        zero = runs[f"trip_{name}_code_0"]["trip_mv"]
+        step = runs[f"trip_{name}_code_1"]["trip_mv"] - zero
+        range_positive = runs[f"trip_{name}_code_63"]["trip_mv"] - zero
+        range_negative = zero - runs[f"trip_{name}_code_-63"]["trip_mv"]
         handed_mv = preamp["gain"] * OVERDRIVE * 1e3
         summary["corner"][name] = {
             "gm_us": bias["gm_us"], "id_ua": bias["id_ua"], "id_over_gm_mv": bias["id_over_gm_mv"],
             "gamma": bias["gamma"], "integration_ps": preamp["integration_ps"], "gain": preamp["gain"],
             "node_ff": node["node_ff"], "tau_ps": tau["tau_ps"], "latch_gm_us": tau["gm_us"], "latch_c_ff": tau["c_ff"],
             "handed_mv": handed_mv, "clock_period_ps": clock_period_ps(tau["tau_ps"], corner.vdd, min(handed_mv, corner.vdd * 1e3 / 2)),
-            "decision_ps": decision_ps(decision), "wrong": decision["wrong"], "trip_mv": decision["trip_mv"],
+            "decision_ps": decision_ps(decision), "wrong": decision["wrong"], "trip_mv": zero,
             "repeated_wrong": decision["repeated_wrong"], "memory_mv": runs[f"memory_{name}"]["memory_mv"],
             "linear_gain": linear_gain(bias, preamp, node),
             "transient_noise_uv": noise_uv(preamp["gain"], node["node_ff"], bias["gamma"], corner.temp),
@@ -575,7 +576,7 @@ def report(results, summary):
                       "deselected, clear (aF)", "step (aF)", "plate Cp (aF)"], unit_rows))
     out.append("With the chosen unit, the trip runs (`trip_CORNER_code_0` and `trip_CORNER_extra`) measure the "
                "sensitivity again, and the trip runs `trip_CORNER_code_K` bisect the trip point at codes +1, +63 and "
-               "-63. The decision run at code zero gives the trip point of code zero. The step is the move from code 0 to +1, the mean step is the "
+               "-63. The step is the move from code 0 to +1, the mean step is the "
                "whole span over 126 codes, and each range is the move from code zero to full code of that sign. The "
                "off-state load of one bank is 63 times the off-state load of a unit.\n")
     out.append(table(["corner", "sensitivity (mV/fF)", "step (mV)", "mean step (mV)", "range + (mV)", "range - (mV)"],
@@ -676,7 +677,7 @@ def report(results, summary):
 
     area = summary["area"]
     out.append("## Area\n")
-    out.append(f"The area is a hand estimate, not a run. The probe's devices add up to {number(area['width_um'])} um "
+    out.append(f"The area is estimated, not drawn or run. The probe's devices add up to {number(area['width_um'])} um "
                f"of width, and the test cells of the primitives take {AREA_PER_WIDTH_UM:g} um2 per um of width with "
                f"their taps and local wiring. The two banks hold {number(2 * 63 * sizes.unit_cap)} fF, taken at "
                f"{FINGER_CAP_FF_PER_UM2:g} fF/um2 of metal fingers. Guard rings, dummy fingers and routing are "
@@ -702,7 +703,7 @@ def report(results, summary):
          f"{least_name}", margin(least_value, summary["cover_need_mv"], upper=False)],
         ["residual", f"{limits['residual']['max']} mV", f"{number(step_value)} mV step at {step_name}, DNL not "
          "estimated", margin(step_value, limits["residual"]["max"])],
-        ["area", f"{limits['area']['max']} um2", f"{number(summary['area']['total_um2'])} um2 by hand estimate",
+        ["area", f"{limits['area']['max']} um2", f"{number(summary['area']['total_um2'])} um2 estimated from device width",
          margin(summary["area"]["total_um2"], limits["area"]["max"])],
     ]
     out.append(table(["row", "limit", "estimate", "margin"], binding))

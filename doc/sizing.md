@@ -125,27 +125,27 @@ The unit runs (`unit_CORNER`) hold the top node 0.3 V below the supply and give 
 | ss_cold | decoded | 421 | 243 | 243 | 243 | 178 | 576 |
 | ss_cold | series | 421 | 243 | 339 | 243 | 81.9 | 1741 |
 
-With the chosen unit, the trip runs (`trip_CORNER_code_0` and `trip_CORNER_extra`) measure the sensitivity again, and the trip runs `trip_CORNER_code_K` bisect the trip point at codes +1, +63 and -63. The decision run at code zero gives the trip point of code zero. The step is the move from code 0 to +1, the mean step is the whole span over 126 codes, and each range is the move from code zero to full code of that sign. The off-state load of one bank is 63 times the off-state load of a unit.
+With the chosen unit, the trip runs (`trip_CORNER_code_0` and `trip_CORNER_extra`) measure the sensitivity again, and the trip runs `trip_CORNER_code_K` bisect the trip point at codes +1, +63 and -63. The step is the move from code 0 to +1, the mean step is the whole span over 126 codes, and each range is the move from code zero to full code of that sign. The off-state load of one bank is 63 times the off-state load of a unit.
 
 | corner | sensitivity (mV/fF) | step (mV) | mean step (mV) | range + (mV) | range - (mV) |
 |---|---|---|---|---|---|
-| tt | 1.45 | 0.348 | 0.276 | 17.4 | 17.4 |
-| ss_hot | 1.13 | 0.266 | 0.208 | 13.1 | 13.1 |
-| ss_cold | 0.435 | -0.0546 | 0.142 | 8.83 | 9.05 |
-| ff_hot | 2.57 | 0.581 | 0.47 | 29.6 | 29.6 |
-| ff_cold | 1.97 | 0.479 | 0.384 | 24.2 | 24.2 |
+| tt | 1.45 | 0.349 | 0.276 | 17.4 | 17.4 |
+| ss_hot | 1.13 | 0.267 | 0.208 | 13.1 | 13.1 |
+| ss_cold | 0.435 | -0.0549 | 0.142 | 8.83 | 9.05 |
+| ff_hot | 2.57 | 0.582 | 0.47 | 29.6 | 29.6 |
+| ff_cold | 1.97 | 0.48 | 0.384 | 24.2 | 24.2 |
 
 As a second method, the sensitivity times the effective unit step of the unit run predicts the first step at the corners that have a unit run.
 
 | corner | effective unit (aF) | predicted step (mV) | simulated step (mV) | ratio |
 |---|---|---|---|---|
-| tt | 184 | 0.267 | 0.348 | 1.31 |
-| ff_hot | 192 | 0.494 | 0.581 | 1.18 |
-| ss_cold | 178 | 0.0772 | -0.0546 | -0.707 |
+| tt | 184 | 0.267 | 0.349 | 1.31 |
+| ff_hot | 192 | 0.494 | 0.582 | 1.18 |
+| ss_cold | 178 | 0.0772 | -0.0549 | -0.711 |
 
 The first step is not positive at ss_cold, so the transfer is not monotonic from code 0 to code 1 there. Bit 0 is one finger, and with the plate reset that finger is the reset finger itself, so its switching charge lands on the smallest plate. That is the likely cause, and the trim bench is to measure it.
 
-The smallest range is 8.83 mV at ss_cold. Five sigma of the offset plus the largest systematic trip point of the probe at code zero (0.11 mV) needs 7.13 mV, a margin of +24 %. The largest first step is 0.581 mV at ff_hot, against the 0.6 mV target. The off-state load is 14.9 fF on each side at tt. The probe is drawn symmetric, so its systematic offset is only numerical. The layout's own comes from the extracted comparator.
+The smallest range is 8.83 mV at ss_cold. Five sigma of the offset plus the largest systematic trip point of the probe at code zero (0.11 mV) needs 7.13 mV, a margin of +24 %. The largest first step is 0.582 mV at ff_hot, against the 0.6 mV target. The off-state load is 14.9 fF on each side at tt. The probe is drawn symmetric, so its systematic offset is only numerical. The layout's own comes from the extracted comparator.
 
 ### Unselected plates
 
@@ -201,7 +201,7 @@ With the decisions alternating, one output rises every cycle, so the two 25 fF l
 
 ## Area
 
-The area is a hand estimate, not a run. The probe's devices add up to 206 um of width, and the test cells of the primitives take 12 um2 per um of width with their taps and local wiring. The two banks hold 53.0 fF, taken at 0.1 fF/um2 of metal fingers. Guard rings, dummy fingers and routing are taken as 0.33 on top.
+The area is estimated, not drawn or run. The probe's devices add up to 206 um of width, and the test cells of the primitives take 12 um2 per um of width with their taps and local wiring. The two banks hold 53.0 fF, taken at 0.1 fF/um2 of metal fingers. Guard rings, dummy fingers and routing are taken as 0.33 on top.
 
 | part | area (um2) |
 |---|---|
@@ -219,8 +219,8 @@ The area is a hand estimate, not a run. The probe's devices add up to 206 um of 
 | noise | 500 uV | 179 uV at ff_hot | +64 % |
 | power | 300 uW | 583 uW at ff_hot | -94 % |
 | trim_cover | 0 mV | 1.7 mV for a five-sigma sample at ss_cold | +24 % |
-| residual | 1.0 mV | 0.581 mV step at ff_hot, DNL not estimated | +42 % |
-| area | 10000 um2 | 3999 um2 by hand estimate | +60 % |
+| residual | 1.0 mV | 0.582 mV step at ff_hot, DNL not estimated | +42 % |
+| area | 10000 um2 | 3999 um2 estimated from device width | +60 % |
 
 No 1 mV decision of the decision runs was wrong at any corner, in either order or with the sign repeated, which is the decision_correct row's estimate. A row with a negative margin is a risk carried into the schematic.
 
