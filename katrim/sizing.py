@@ -606,8 +606,9 @@ def report(results, summary):
                f"needs {number(summary['cover_need_mv'])} mV, a margin of "
                f"{margin(least_value, summary['cover_need_mv'], upper=False)}. The largest first step is "
                f"{number(step_value)} mV at {step_name}, against the {STEP_TARGET_MV} mV target. The off-state load "
-               f"is {number(off_load)} fF on each side at tt. The probe is drawn symmetric, so its systematic offset "
-               "is only numerical. The layout's own comes from the extracted comparator.\n")
+               f"is {number(off_load)} fF on each side at tt. The probe is drawn symmetric, yet its trip point at "
+               "code zero is not zero at every corner, and this study did not trace why. The layout's own "
+               "systematic offset comes from the extracted comparator.\n")
 
     out.append("### Unselected plates\n")
     out.append(f"The plate run (`plate_ff_hot`) drives a whole bank of deselected units with a preamp-like dp "
