@@ -7,6 +7,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from katrim.spice import LIBRARY, START_UP
+
 DEFAULT_DEVICE = "sky130_fd_pr__nfet_01v8"
 DEFAULT_CORNER = "tt"
 
@@ -23,7 +25,7 @@ DEVICE_GEOMETRY = {
 }
 MULTIPLIERS = ("m", "mult", "nf")
 
-KIT_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+KIT_INIT = START_UP
 KIT_PROBE = """* junction parameters of {device} at {corner}
 .lib {library} {corner}
 xprobe 0 0 0 0 {device} w=1 l=0.15
@@ -340,8 +342,7 @@ def drain_balance(path, net_a, net_b, junctions=None):
 
 
 def kit_library():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBRARY
 
 
 def kit_junction(device=DEFAULT_DEVICE, corner=DEFAULT_CORNER, library=None):
