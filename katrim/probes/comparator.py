@@ -7,47 +7,83 @@ PFET = "sky130_fd_pr__pfet_01v8"
 DIFFUSION = 0.29
 BITS = 6
 PERIOD = 2e-9
-SUPPLIES = ("vdd_clock", "vdd_preamp", "vdd_latch", "vdd_logic", "vdd_output")
+SUPPLIES = ("vdd_clock", "vdd_preamp", "vdd_latch", "vdd_logic", "vdd_plate", "vdd_output")
 FULL_SCALE = 0.2
+PORTS = "inp inn clk outp outn dp dn xp xn clock_buffered"
+
+# A bisection trial evaluates this long before it is read. Within about 0.1 uV of the trip point the latch at
+# ss_cold takes 3.6 ns to resolve, and within 10 nV it does not resolve in ngspice at all, so the bisections stop at
+# a width of about 20 uV, where a trial lands that close about once in a hundred bisections and stops its run.
+LONG_EVALUATION = 6e-9
+
+# The timed evaluation of a decision run lasts this long, twice the half period, so that a 1 mV decision slower
+# than half a period is still timed instead of being cut off by the reset.
+TIMED_EVALUATION = 2e-9
+TRIAL_STOP = 3e-9 + LONG_EVALUATION
+
+# ngspice takes the print step of a transient as its largest time step as well, so the trials, which are only read
+# at their end, take a coarser one than the timed runs.
+TRIAL_STEP = 10e-12
+TIMED_STEP = 2e-12
+
+# lower end of a bisection's first interval, as a share of its span
+SKEW = 0.9
+
+# Each trial of a bisection is read this long before the end of its evaluation, and only once the latch outputs
+# are more than half the supply apart.
+READ_BEFORE_END = 20e-12
 
 
 @dataclass(frozen=True)
 class Sizes:
     """Widths and lengths in um, capacitances in fF, of the probe comparator."""
 
-    input_width: float = 8.0
-    input_length: float = 0.15
-    input_fingers: int = 4
-    tail_width: float = 4.0
-    tail_fingers: int = 4
-    reset_width: float = 2.0
-    inner_reset_width: float = 1.0
-    inner_equalizer_width: float = 0.0
-    outer_equalizer_width: float = 0.0
-    node_cap: float = 20.0
-    latch_tail_width: float = 2.0
-    latch_p_width: float = 1.0
+    input_width: float = 24.0
+    input_length: float = 0.35
+    input_fingers: int = 6
+    tail_width: float = 16.0
+    tail_fingers: int = 16
+    stacked_width: float = 6.0
+    stacked_length: float = 0.15
+    drain_reset_width: float = 1.0
+    inner_equalizer_width: float = 4.0
+    inner_equalizer_n_width: float = 8.0
+    reset_width: float = 1.0
+    outer_equalizer_width: float = 2.0
+    latch_tail_width: float = 6.0
+    latch_p_width: float = 6.0
     latch_n_width: float = 1.0
     latch_n_length: float = 0.15
-    latch_reset_width: float = 0.84
-    buffer_n_width: float = 1.0
-    buffer_p_width: float = 2.0
-    nand_n_width: float = 2.0
-    nand_p_width: float = 2.0
-    output_n_width: float = 2.0
-    output_p_width: float = 4.0
-    clock_first_n_width: float = 1.0
-    clock_first_p_width: float = 2.0
-    clock_second_n_width: float = 3.0
-    clock_second_p_width: float = 6.0
-    unit_cap: float = 0.15
-    unit_plate_cap: float = 0.05
+    latch_reset_width: float = 1.0
+    clock_first_n_width: float = 3.0
+    clock_first_p_width: float = 6.0
+    clock_second_n_width: float = 4.0
+    clock_second_p_width: float = 8.0
+    drive_inverter_n_width: float = 2.0
+    drive_inverter_p_width: float = 4.0
+    drive_buffer_n_width: float = 2.0
+    drive_buffer_p_width: float = 4.0
+    output_n_width: float = 3.0
+    output_p_width: float = 8.0
+    hold_n_width: float = 0.42
+    hold_p_width: float = 0.42
+    hold_length: float = 0.5
+    pulse_stages: int = 3
+    pulse_n_width: float = 0.42
+    pulse_p_width: float = 0.84
+    pulse_length: float = 0.3
+    plate_gate_n_width: float = 0.42
+    plate_gate_p_width: float = 0.42
+    plate_gate_length: float = 0.15
+    unit_cap: float = 0.75
+    unit_plate_cap: float = 0.45
     switch_width: float = 0.42
     switch_length: float = 0.15
+    reset_share: float = 0.125
     wiring_cap: float = 2.0
+    bank_top_cap: float = 2.2
     load_cap: float = 25.0
-    stacked_width: float = 0.0
-    plate_reset: str = "none"
+    bank_node: str = "drain"
 
     def with_values(self, **values):
         return replace(self, **values)
@@ -65,103 +101,169 @@ def device(name, drain, gate, source, body, model, width, length=0.15, fingers=1
             f"as={sources * finger * DIFFUSION:.4g} ps={sources * 2 * (finger + DIFFUSION):.4g}")
 
 
-def inverter(name, input, output, n_width, p_width, supply):
-    return [device(f"{name}_n", output, input, "vss", "vss", NFET, n_width),
-            device(f"{name}_p", output, input, supply, supply, PFET, p_width)]
+def switch(name, plate, gate, width, length, fingers):
+    """Bank switch of fingers fingers, each with its own drain on the plate, as the capacitor array draws it."""
+    return (f"x{name} {plate} {gate} vss vss {NFET} w={fingers * width:g} l={length:g} nf={fingers} "
+            f"ad={fingers * width * DIFFUSION:.4g} pd={fingers * 2 * (width + DIFFUSION):.4g} "
+            f"as={fingers * width * DIFFUSION:.4g} ps={fingers * 2 * (width + DIFFUSION):.4g}")
 
 
-def nand(name, first, second, output, n_width, p_width, supply):
-    # the feedback input sits on the upper nfet, nearest the output, because it arrives last
-    return [device(f"{name}_pa", output, first, supply, supply, PFET, p_width),
-            device(f"{name}_pb", output, second, supply, supply, PFET, p_width),
-            device(f"{name}_nb", output, second, f"{name}_mid", "vss", NFET, n_width),
-            device(f"{name}_na", f"{name}_mid", first, "vss", "vss", NFET, n_width)]
+def inverter(name, input, output, n_width, p_width, supply, length=0.15):
+    return [device(f"{name}_n", output, input, "vss", "vss", NFET, n_width, length),
+            device(f"{name}_p", output, input, supply, supply, PFET, p_width, length)]
+
+
+def nand(name, first, second, output, n_width, p_width, supply, length=0.15):
+    return [device(f"{name}_pa", output, first, supply, supply, PFET, p_width, length),
+            device(f"{name}_pb", output, second, supply, supply, PFET, p_width, length),
+            device(f"{name}_nb", output, second, f"{name}_mid", "vss", NFET, n_width, length),
+            device(f"{name}_na", f"{name}_mid", first, "vss", "vss", NFET, n_width, length)]
+
+
+def reset_fingers(sizes, bit):
+    """Fingers of bit that also take the plate-reset pulse, a share of the bit's fingers and at least one."""
+    return max(1, round(sizes.reset_share * 2 ** bit))
 
 
 def bank(side, node, code, sizes):
-    """One trim bank on a preamp output, bit k closed when its bit of code is set.
+    """One six-bit trim bank on node, bit k selected when bit k of code is set.
 
-    plate_reset "one" closes one finger of each open bit while the clock is low, "all" closes the whole switch,
-    so that each open plate starts the evaluation at vss. The probe drives those gates from the first clock
-    inverter's output, which stands in for a pass gate on each bit."""
+    The static gate of a selected bit's switch is the decode output, here the logic supply, and of a deselected bit
+    vss. The reset fingers of each bit take (decode OR pulse) from a NAND of the inverted decode output and the
+    inverted pulse, so a deselected plate returns to vss once a cycle and a selected bit keeps all its fingers on."""
     lines = []
     for bit in range(BITS):
         weight = 2 ** bit
         plate = f"plate_{side}{bit}"
-        closed = code >> bit & 1
+        selected = code >> bit & 1
         lines.append(f"cunit_{side}{bit} {node} {plate} {weight * sizes.unit_cap:g}f")
         lines.append(f"cplate_{side}{bit} {plate} vss {weight * sizes.unit_plate_cap:g}f")
-        if closed or sizes.plate_reset == "none":
-            gate = "vdd_logic" if closed else "vss"
-            lines.append(device(f"switch_{side}{bit}", plate, gate, "vss", "vss", NFET,
-                                weight * sizes.switch_width, sizes.switch_length, weight))
-        elif sizes.plate_reset == "all":
-            lines.append(device(f"switch_{side}{bit}", plate, "clock_bar", "vss", "vss", NFET,
-                                weight * sizes.switch_width, sizes.switch_length, weight))
-        elif sizes.plate_reset == "one":
-            lines.append(device(f"switch_{side}{bit}_reset", plate, "clock_bar", "vss", "vss", NFET,
-                                sizes.switch_width, sizes.switch_length, 1))
-            if weight > 1:
-                lines.append(device(f"switch_{side}{bit}", plate, "vss", "vss", "vss", NFET,
-                                    (weight - 1) * sizes.switch_width, sizes.switch_length, weight - 1))
-        else:
-            raise ValueError(f"plate_reset must be none, one or all, not {sizes.plate_reset!r}")
+        fingers = reset_fingers(sizes, bit)
+        gate = f"plate_gate_{side}{bit}"
+        decode_bar = "vss" if selected else "vdd_plate"
+        lines += nand(f"plate_nand_{side}{bit}", decode_bar, "pulse_bar", gate, sizes.plate_gate_n_width,
+                      sizes.plate_gate_p_width, "vdd_plate", sizes.plate_gate_length)
+        lines.append(f"cwire_{gate} {gate} vss {sizes.wiring_cap:g}f")
+        lines.append(switch(f"switch_{side}{bit}_reset", plate, gate, sizes.switch_width, sizes.switch_length, fingers))
+        if weight > fingers:
+            level = "vdd_logic" if selected else "vss"
+            lines.append(switch(f"switch_{side}{bit}", plate, level, sizes.switch_width, sizes.switch_length,
+                                weight - fingers))
     return lines
 
 
-def core(sizes, code=0, name="core"):
-    """The probe comparator as a subcircuit: clock buffer, preamp, latch, SR latch, output inverters, banks.
+def pulse(sizes):
+    """Plate-reset pulse, low on pulse_bar from the clock's falling edge for the delay of an odd inverter chain.
 
-    code is the signed trim code, positive codes load dp (which slows dp and moves the trip point up)."""
+    The chain and the NAND hang on clock_bar whatever the code, so the clock path's load does not depend on it."""
+    stages = sizes.pulse_stages
+    if stages < 1 or stages % 2 == 0:
+        raise ValueError(f"the pulse chain needs an odd number of inverters, not {stages}")
+    lines = []
+    previous = "clock_bar"
+    for stage in range(1, stages + 1):
+        node = "pulse_delayed" if stage == stages else f"pulse_chain{stage}"
+        lines += inverter(f"pulse_inverter{stage}", previous, node, sizes.pulse_n_width, sizes.pulse_p_width,
+                          "vdd_plate", sizes.pulse_length)
+        previous = node
+    lines += nand("pulse_nand", "clock_bar", "pulse_delayed", "pulse_bar", 2 * sizes.pulse_n_width,
+                  sizes.pulse_p_width, "vdd_plate")
+    return lines
+
+
+def preamp(sizes):
+    """Tail, input pair on the integrating drains, stacked cross-coupled pair, resets and equalizers."""
     s = sizes
-    lines = [f".subckt {name} inp inn clk outp outn dp dn xp xn clock_buffered {' '.join(SUPPLIES)} vss"]
+    return [
+        device("tail", "source", "clock_buffered", "vss", "vss", NFET, s.tail_width, 0.15, s.tail_fingers),
+        device("input_p", "drain_p", "inp", "source", "vss", NFET, s.input_width, s.input_length, s.input_fingers),
+        device("input_n", "drain_n", "inn", "source", "vss", NFET, s.input_width, s.input_length, s.input_fingers),
+        device("stacked_p", "dp", "dn", "drain_p", "vss", NFET, s.stacked_width, s.stacked_length, 2),
+        device("stacked_n", "dn", "dp", "drain_n", "vss", NFET, s.stacked_width, s.stacked_length, 2),
+        # the input drains start a threshold below the supply, where the stacked pair begins to conduct
+        device("drain_reset_p", "vdd_preamp", "clock_bar", "drain_p", "vss", NFET, s.drain_reset_width),
+        device("drain_reset_n", "vdd_preamp", "clock_bar", "drain_n", "vss", NFET, s.drain_reset_width),
+        device("inner_equalizer", "drain_p", "clock_buffered", "drain_n", "vdd_preamp", PFET, s.inner_equalizer_width),
+    ] + ([device("inner_equalizer_n", "drain_p", "clock_bar", "drain_n", "vss", NFET, s.inner_equalizer_n_width)]
+         if s.inner_equalizer_n_width else []) + [
+        device("reset_p", "dp", "clock_buffered", "vdd_preamp", "vdd_preamp", PFET, s.reset_width),
+        device("reset_n", "dn", "clock_buffered", "vdd_preamp", "vdd_preamp", PFET, s.reset_width),
+        device("outer_equalizer", "dp", "clock_buffered", "dn", "vdd_preamp", PFET, s.outer_equalizer_width),
+    ]
 
-    lines += inverter("clock_first", "clk", "clock_bar", s.clock_first_n_width, s.clock_first_p_width, "vdd_clock")
-    lines += inverter("clock_second", "clock_bar", "clock_buffered", s.clock_second_n_width, s.clock_second_p_width, "vdd_clock")
 
-    lines.append(device("tail", "source", "clock_buffered", "vss", "vss", NFET, s.tail_width, 0.15, s.tail_fingers))
-    if s.stacked_width:
-        lines.append(device("input_p", "drain_p", "inp", "source", "vss", NFET, s.input_width, s.input_length, s.input_fingers))
-        lines.append(device("input_n", "drain_n", "inn", "source", "vss", NFET, s.input_width, s.input_length, s.input_fingers))
-        lines.append(device("stacked_p", "dp", "dn", "drain_p", "vss", NFET, s.stacked_width, 0.15, 2))
-        lines.append(device("stacked_n", "dn", "dp", "drain_n", "vss", NFET, s.stacked_width, 0.15, 2))
-        # The input drains are reset to the supply as well. Charged only through the stacked pair, they kept part
-        # of the last full-scale decision and turned the next 1 mV one at tt.
-        if s.inner_reset_width:
-            lines.append(device("inner_reset_p", "drain_p", "clock_buffered", "vdd_preamp", "vdd_preamp", PFET, s.inner_reset_width))
-            lines.append(device("inner_reset_n", "drain_n", "clock_buffered", "vdd_preamp", "vdd_preamp", PFET, s.inner_reset_width))
-        if s.inner_equalizer_width:
-            lines.append(device("inner_equalizer", "drain_p", "clock_buffered", "drain_n", "vdd_preamp", PFET, s.inner_equalizer_width))
-    else:
-        lines.append(device("input_p", "dp", "inp", "source", "vss", NFET, s.input_width, s.input_length, s.input_fingers))
-        lines.append(device("input_n", "dn", "inn", "source", "vss", NFET, s.input_width, s.input_length, s.input_fingers))
-    lines.append(device("reset_p", "dp", "clock_buffered", "vdd_preamp", "vdd_preamp", PFET, s.reset_width))
-    lines.append(device("reset_n", "dn", "clock_buffered", "vdd_preamp", "vdd_preamp", PFET, s.reset_width))
-    if s.outer_equalizer_width:
-        lines.append(device("outer_equalizer", "dp", "clock_buffered", "dn", "vdd_preamp", PFET, s.outer_equalizer_width))
-    lines.append(f"cnode_p dp vss {s.node_cap:g}f")
-    lines.append(f"cnode_n dn vss {s.node_cap:g}f")
-
-    lines += bank("p", "dp", max(code, 0), s)
-    lines += bank("n", "dn", max(-code, 0), s)
-
+def latch(sizes):
+    """Latch with its tail pfets gated by dp and dn next to the outputs and the cross-coupled pfets at the supply."""
+    s = sizes
+    lines = []
     for side, other, drive in (("p", "n", "dp"), ("n", "p", "dn")):
-        # The tail pfet sits next to the output, so both middle nodes are charged to vdd through the cross-coupled
-        # pfets during reset. With the tail at the top, the middle node kept the last decision and moved the next one.
-        lines.append(device(f"latch_up_{side}", f"latch_middle_{side}", f"x{other}", "vdd_latch", "vdd_latch", PFET, s.latch_p_width))
-        lines.append(device(f"latch_tail_{side}", f"x{side}", drive, f"latch_middle_{side}", "vdd_latch", PFET, s.latch_tail_width))
-        lines.append(device(f"latch_down_{side}", f"x{side}", f"x{other}", "vss", "vss", NFET, s.latch_n_width, s.latch_n_length))
+        lines.append(device(f"latch_up_{side}", f"latch_middle_{side}", f"x{other}", "vdd_latch", "vdd_latch", PFET,
+                            s.latch_p_width))
+        lines.append(device(f"latch_tail_{side}", f"x{side}", drive, f"latch_middle_{side}", "vdd_latch", PFET,
+                            s.latch_tail_width))
+        lines.append(device(f"latch_down_{side}", f"x{side}", f"x{other}", "vss", "vss", NFET, s.latch_n_width,
+                            s.latch_n_length))
         lines.append(device(f"latch_reset_{side}", f"x{side}", drive, "vss", "vss", NFET, s.latch_reset_width))
+    return lines
 
-    lines += inverter("set_buffer", "xp", "set_bar", s.buffer_n_width, s.buffer_p_width, "vdd_logic")
-    lines += inverter("reset_buffer", "xn", "reset_bar", s.buffer_n_width, s.buffer_p_width, "vdd_logic")
-    lines += nand("nand_q", "set_bar", "q_bar", "q", s.nand_n_width, s.nand_p_width, "vdd_logic")
-    lines += nand("nand_q_bar", "reset_bar", "q", "q_bar", s.nand_n_width, s.nand_p_width, "vdd_logic")
-    lines += inverter("output_p", "q_bar", "outp", s.output_n_width, s.output_p_width, "vdd_output")
-    lines += inverter("output_n", "q", "outn", s.output_n_width, s.output_p_width, "vdd_output")
 
-    wired = ["clock_bar", "clock_buffered", "source", "dp", "dn", "xp", "xn", "set_bar", "reset_bar", "q", "q_bar"]
-    lines += [f"cwire_{node} {node} vss {s.wiring_cap:g}f" for node in wired]
+def set_reset(sizes):
+    """Outputs driven from the latch through inverters, held through the reset phase by a weak cross-coupled pair.
+
+    outp is pulled up through one inverter from xp and pulled down through two from xn, and outn the other way
+    round. Gating the pull-down nfet from the latch output itself let the held output's Miller charge favour the
+    last decision, 0.11 mV of memory at ss_hot, so the latch sees only inverter inputs."""
+    s = sizes
+    lines = []
+    for side, other in (("p", "n"), ("n", "p")):
+        lines += inverter(f"drive_inverter_{side}", f"x{side}", f"x{side}_bar", s.drive_inverter_n_width,
+                          s.drive_inverter_p_width, "vdd_logic")
+        lines += inverter(f"drive_buffer_{side}", f"x{side}_bar", f"x{side}_buffered", s.drive_buffer_n_width,
+                          s.drive_buffer_p_width, "vdd_logic")
+        lines.append(device(f"drive_up_{side}", f"out{side}", f"x{side}_bar", "vdd_output", "vdd_output", PFET,
+                            s.output_p_width))
+        lines.append(device(f"drive_down_{side}", f"out{side}", f"x{other}_buffered", "vss", "vss", NFET,
+                            s.output_n_width))
+    lines += inverter("hold_p", "outn", "outp", s.hold_n_width, s.hold_p_width, "vdd_output", s.hold_length)
+    lines += inverter("hold_n", "outp", "outn", s.hold_n_width, s.hold_p_width, "vdd_output", s.hold_length)
+    return lines
+
+
+WIRED = ["clock_bar", "clock_buffered", "source", "drain_p", "drain_n", "dp", "dn", "latch_middle_p",
+         "latch_middle_n", "xp", "xn", "xp_bar", "xn_bar", "xp_buffered", "xn_buffered", "pulse_delayed",
+         "pulse_bar"]
+
+
+def bank_nodes(sizes):
+    if sizes.bank_node == "drain":
+        return "drain_p", "drain_n"
+    if sizes.bank_node == "output":
+        return "dp", "dn"
+    raise ValueError(f"bank_node must be drain or output, not {sizes.bank_node!r}")
+
+
+def core(sizes, code=0, name="core"):
+    """The probe comparator as a subcircuit: clock buffer, plate-reset pulse, preamp, latch, output stage, banks.
+
+    code is the signed trim code. A positive code loads the p side, which slows it and moves the trip point up."""
+    s = sizes
+    lines = [f".subckt {name} {PORTS} {' '.join(SUPPLIES)} vss"]
+    lines += inverter("clock_first", "clk", "clock_bar", s.clock_first_n_width, s.clock_first_p_width, "vdd_clock")
+    lines += inverter("clock_second", "clock_bar", "clock_buffered", s.clock_second_n_width,
+                      s.clock_second_p_width, "vdd_clock")
+    lines += pulse(s)
+    lines += preamp(s)
+
+    top_p, top_n = bank_nodes(s)
+    lines += bank("p", top_p, max(code, 0), s)
+    lines += bank("n", top_n, max(-code, 0), s)
+    lines.append(f"cbank_top_p {top_p} vss {s.bank_top_cap:g}f")
+    lines.append(f"cbank_top_n {top_n} vss {s.bank_top_cap:g}f")
+
+    lines += latch(s)
+    lines += set_reset(s)
+    chain = [f"pulse_chain{stage}" for stage in range(1, s.pulse_stages)]
+    lines += [f"cwire_{node} {node} vss {s.wiring_cap:g}f" for node in WIRED + chain]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -174,45 +276,78 @@ def supplies():
 def clock(stretch=False):
     """500 MHz clock, low for the first half period, rising at 1, 3, 5 ns at 50%.
 
-    With stretch the second evaluation lasts a whole period, so that a decision slower than half a period is
-    still timed instead of being cut off by the reset."""
+    With stretch the second evaluation lasts LONG_EVALUATION, so that a slow decision is still timed or read
+    instead of being cut off by the reset."""
     if stretch:
-        return "vclock clk 0 pwl(0 0 0.975n 0 1.025n {supply} 1.975n {supply} 2.025n 0 2.975n 0 3.025n {supply} 5n {supply})\n"
+        return trial_clock()
     return "vclock clk 0 pulse(0 {supply} 0.975n 50p 50p 0.95n 2n)\n"
 
 
-def instance(copy, sizes, difference, model="core"):
+def trial_clock(node="clk"):
+    """Two cycles for a bisection trial, the second evaluation LONG_EVALUATION long.
+
+    The first cycle leaves the input drains where a decision leaves them. Their nfet reset charges them in weak
+    inversion and does not settle within a reset phase, so a trial from the operating point, where they sit higher,
+    moved the trip point at full code by 2.5 mV at ss_cold."""
+    end = 3e-9 + LONG_EVALUATION
+    return (f"vclock_{node} {node} 0 pwl(0 0 0.975n 0 1.025n {{supply}} 1.975n {{supply}} 2.025n 0 2.975n 0 "
+            f"3.025n {{supply}} {end:g} {{supply}})\n")
+
+
+def instance(copy, sizes, difference, model="core", clock="clk"):
     """One probe comparator driven by a differential input expression, both outputs loaded."""
     return "\n".join([
         f"binp_{copy} inp_{copy} 0 v=v(cm)+({difference})/2",
         f"binn_{copy} inn_{copy} 0 v=v(cm)-({difference})/2",
-        f"x{copy} inp_{copy} inn_{copy} clk outp_{copy} outn_{copy} dp_{copy} dn_{copy} xp_{copy} xn_{copy} "
+        f"x{copy} inp_{copy} inn_{copy} {clock} outp_{copy} outn_{copy} dp_{copy} dn_{copy} xp_{copy} xn_{copy} "
         f"clock_buffered_{copy} {' '.join(SUPPLIES)} vss {model}",
         f"cload_p_{copy} outp_{copy} 0 {sizes.load_cap:g}f",
         f"cload_n_{copy} outn_{copy} 0 {sizes.load_cap:g}f",
     ]) + "\n"
 
 
-def bisection(copy, steps, span, cycles=1, name="trip"):
+def resolved_read(copy, at, supply, name="latch"):
+    """Control lines that read the latch difference of one copy at a time and stop the run unless it has resolved.
+
+    ngspice exits with code 3, which the runner turns into an error, so an unresolved trial never reads as a
+    decision."""
+    return f"""let {name}_difference = v(xp_{copy}) - v(xn_{copy})
+meas tran {name} find {name}_difference at={at:g}
+if abs({name}) < {supply / 2:g}
+  echo "error: trial of {copy} did not resolve, latch outputs $&{name} V apart at {at:g} s"
+  quit 3
+end
+"""
+
+
+def bisection(copy, supply, steps, span, name="trip", bias="vtrip"):
     """Control lines that leave the trip point of one copy, in volts, in low and high, and print it as name_mv.
 
-    A trial runs from the reset state for a number of cycles and is decided by the sign of the latch outputs at the
-    end of the last evaluation."""
-    stop = cycles * PERIOD
-    return f"""let low = {-span}
+    A trial runs the two cycles of trial_clock from the operating point, and the deck's clock has to be that one. The
+    trial is decided by the sign of the latch outputs at the
+    end of that evaluation, and stops the run if they are less than half the supply apart. The search starts from
+    an interval that is not centred on zero, so that no trial of a symmetric probe sits exactly on its trip point."""
+    stop = TRIAL_STOP
+    return f"""let low = {-SKEW * span}
 let high = {span}
 repeat {steps}
   let middle = (low + high) / 2
-  alter vtrip dc = middle
-  tran 5p {stop:g}
-  let latch_difference = v(xp_{copy}) - v(xn_{copy})
-  meas tran latch find latch_difference at={stop - 0.05e-9:g}
-  if latch > 0
+  alter {bias} dc = middle
+  tran {TRIAL_STEP:g} {stop:g}
+{resolved_read(copy, stop - READ_BEFORE_END, supply)}  if latch > 0
     let high = middle
   else
     let low = middle
   end
   destroy
+end
+if low < {-SKEW * span} + 2 * (high - low)
+  echo "error: trip point of {copy} at the lower end of its search, below {-SKEW * span:g} V"
+  quit 3
+end
+if high > {span} - 2 * (high - low)
+  echo "error: trip point of {copy} at the upper end of its search, above {span:g} V"
+  quit 3
 end
 let {name}_mv = 1e3 * (low + high) / 2
 let {name}_width_uv = 1e6 * (high - low)
@@ -221,125 +356,132 @@ echo "{name}_width_uv = $&{name}_width_uv"
 """
 
 
-def trip_deck(sizes, corner, code=0, extra_p=0.0, steps=18, span=0.08):
-    """Trip point at one trim code, with an optional extra capacitance in fF on dp."""
+def later_crossing(name, first, second, level, after, reference):
+    """Control lines that print name_ps, the later of the crossings of two nodes through level after a time.
+
+    Either node may switch last. A node that does not cross makes its measure fail, which stops the run."""
+    return f"""meas tran {name}_first_cross when v({first})={level:g} cross=1 td={after:g}
+meas tran {name}_second_cross when v({second})={level:g} cross=1 td={after:g}
+let {name}_later = {name}_first_cross
+if {name}_second_cross > {name}_first_cross
+  let {name}_later = {name}_second_cross
+end
+let {name}_ps = 1e12 * ({name}_later - {reference})
+let {name}_skew_ps = 1e12 * abs({name}_second_cross - {name}_first_cross)
+echo "{name}_ps = $&{name}_ps"
+echo "{name}_skew_ps = $&{name}_skew_ps"
+"""
+
+
+def trip_deck(sizes, corner, code=0, extra_p=0.0, steps=13, span=0.08, offset_stacked=0.0):
+    """Trip point at one trim code, with an optional extra capacitance in fF on the bank node of the p side and an
+    optional offset in volts in series with the gate of the p side's stacked device."""
     lines = [spice.header(f"probe comparator trip point at {corner.name}, code {code}", corner),
-             core(sizes, code), supplies(), clock(), "vcm cm 0 {supply/2}", "vtrip trip 0 0",
+             core(sizes, code), supplies(), trial_clock(), "vcm cm 0 {supply/2}", "vtrip trip 0 0",
              instance("bisect", sizes, "v(trip)")]
     if extra_p:
-        lines.append(f"cextra dp_bisect 0 {extra_p:g}f")
-    lines.append(f".control\nset num_threads=1\n{bisection('bisect', steps, span)}.endc\n.end\n")
+        node = {"drain_p": "xbisect.drain_p", "dp": "dp_bisect"}[bank_nodes(sizes)[0]]
+        lines.append(f"cextra {node} 0 {extra_p:g}f")
+    if offset_stacked:
+        lines[1] = lines[1].replace(f"xstacked_p dp dn drain_p", "xstacked_p dp dn_shifted drain_p")
+        lines[1] = lines[1].replace(".ends", f"vstacked_offset dn_shifted dn {offset_stacked:g}\n.ends")
+    lines.append(f".control\nset num_threads=1\n{bisection('bisect', corner.vdd, steps, span)}.endc\n.end\n")
     return "\n".join(lines)
 
 
 TRIP_FIGURES = ["trip_mv", "trip_width_uv"]
 
 
-def memory_deck(sizes, corner, steps=16, span=0.02):
-    """Trip point after a full-scale decision of each sign, each trial two cycles long.
+def memory_deck(sizes, corner, sign, code=0, steps=9, span=0.005, centre=0.0):
+    """Trip point after a full-scale decision of one sign, the first cycle of each trial at full scale.
 
-    The difference between the two is the memory one decision leaves in the next. A one-cycle bisection from reset
-    cannot see it."""
-    lines = [spice.header(f"probe comparator memory at {corner.name}", corner), core(sizes, 0), supplies(), clock(),
-             "vcm cm 0 {supply/2}", "vtrip trip 0 0",
-             f"vafter_positive before_positive 0 pwl(0 {FULL_SCALE} 2n {FULL_SCALE} 2.05n 0)",
-             f"vafter_negative before_negative 0 pwl(0 {-FULL_SCALE} 2n {-FULL_SCALE} 2.05n 0)",
-             instance("positive", sizes, "v(trip)+v(before_positive)"),
-             instance("negative", sizes, "v(trip)+v(before_negative)")]
-    lines.append(f""".control
-set num_threads=1
-{bisection('positive', steps, span, 2, 'after_positive')}{bisection('negative', steps, span, 2, 'after_negative')}let memory_mv = after_positive_mv - after_negative_mv
-echo "memory_mv = $&memory_mv"
-.endc
-.end
-""")
+    The difference between the trip points after either sign is the memory one decision leaves in the next, which a
+    one-cycle bisection from reset cannot see. Each sign is its own run, so the two run at once. The search runs
+    about centre, in volts, which is where a one-cycle trip run put the trip point at that code, and the figure
+    printed includes it."""
+    if sign not in (1, -1):
+        raise ValueError(f"sign must be 1 or -1, not {sign!r}")
+    name = "after_positive" if sign > 0 else "after_negative"
+    end = TRIAL_STOP
+    level = sign * FULL_SCALE
+    lines = [spice.header(f"probe comparator memory at {corner.name}, code {code}, {name}", corner), core(sizes, code),
+             supplies(), clock(stretch=True), "vcm cm 0 {supply/2}", "vtrip trip 0 0",
+             f"vbefore before 0 pwl(0 {level} 2n {level} 2.05n {centre:.9g} {end:g} {centre:.9g})",
+             instance("memory", sizes, "v(trip)+v(before)")]
+    search = bisection("memory", corner.vdd, steps, span, name).replace(
+        f"let {name}_mv = 1e3 * (low + high) / 2", f"let {name}_mv = 1e3 * ({centre:.9g} + (low + high) / 2)")
+    lines.append(f".control\nset num_threads=1\n{search}.endc\n.end\n")
     return "\n".join(lines)
 
 
-MEMORY_FIGURES = ["after_positive_mv", "after_negative_mv", "memory_mv"]
+# nodes of the order that ends with the n side winning, in the order they cross
+STAGES = (("buffer", "clock_buffered_fall", "rise"), ("preamp", "dn_fall", "fall"), ("latch", "xn_fall", "rise"), ("drive", "xfall.xn_bar", "fall"))
 
 
-STAGES = (("buffer", "clock_buffered_fall"), ("preamp", "dn_fall"), ("latch", "xn_fall"),
-          ("set_reset", "xfall.reset_bar"), ("q_bar", "xfall.q_bar"), ("q", "xfall.q"))
-
-
-def decision_deck(sizes, corner, code=0, overdrive=1e-3, steps=16, span=0.08):
-    """Trip point by bisection, then a full-scale cycle of one sign and the overdrive of the other sign about the
-    trip point, in both orders. The decision time is taken at the later of the two outputs. Two more copies repeat
-    the sign of the full-scale cycle, and their wrong decisions are counted apart."""
+def decision_deck(sizes, corner, trip, code=0, overdrive=1e-3):
+    """A full-scale cycle of one sign and the overdrive of the other sign about the trip point in volts, which a trip
+    run at the same code and corner found, in both orders. The decision time is taken at the later of the two
+    outputs, whichever switches last. Two more copies repeat the sign of the full-scale cycle, and their wrong
+    decisions are counted apart."""
     half = corner.vdd / 2
+    end = 3e-9 + TIMED_EVALUATION
+    read = end - READ_BEFORE_END
     lines = [spice.header(f"probe comparator decision at {corner.name}, code {code}", corner), core(sizes, code),
-             supplies(), clock(stretch=True), "vcm cm 0 {supply/2}", "vtrip trip 0 0",
+             supplies(), clock(stretch=True), "vcm cm 0 {supply/2}", f"vtrip trip 0 {trip:.9g}",
              f"vfall step_fall 0 pwl(0 {FULL_SCALE} 2n {FULL_SCALE} 2.05n {-overdrive})",
              f"vrise step_rise 0 pwl(0 {-FULL_SCALE} 2n {-FULL_SCALE} 2.05n {overdrive})",
              f"vstay_high stay_high 0 pwl(0 {FULL_SCALE} 2n {FULL_SCALE} 2.05n {overdrive})",
              f"vstay_low stay_low 0 pwl(0 {-FULL_SCALE} 2n {-FULL_SCALE} 2.05n {-overdrive})",
-             instance("bisect", sizes, "v(trip)"),
              instance("fall", sizes, "v(trip)+v(step_fall)"),
              instance("rise", sizes, "v(trip)+v(step_rise)"),
              instance("high", sizes, "v(trip)+v(stay_high)"),
              instance("low", sizes, "v(trip)+v(stay_low)")]
 
-    stages = "\n".join(f"  meas tran {name}_edge when v({node})={half} td=3n\n"
-                        f"  let {name}_ps = 1e12 * ({name}_edge - clock_edge)\n"
-                        f'  echo "{name}_ps = $&{name}_ps"' for name, node in STAGES)
-
-    # Each crossing is measured only where both outputs changed state, so that a missing decision leaves its
-    # times unprinted and counted as wrong instead of stopping the run.
+    # A copy counts as right only if its outputs ended more than half the supply apart with the right sign, and
+    # only then are its crossings measured, so a wrong decision leaves its time unprinted instead of stopping
+    # the run.
+    stages = "\n".join(f"  meas tran {stage}_edge when v({node})={half} {edge}=1 td=3n\n"
+                        f"  let {stage}_ps = 1e12 * ({stage}_edge - clock_edge)\n"
+                        f'  echo "{stage}_ps = $&{stage}_ps"' for stage, node, edge in STAGES)
     timed = []
-    for order, first, later, sign in (("fall", "outp", "outn", ">"), ("rise", "outn", "outp", "<")):
-        timed.append(f"""if before_{order} {sign} 0
-  if end_{order} {"<" if sign == ">" else ">"} 0
-    meas tran {order}_first when v({first}_{order})={half} td=3n
-    meas tran {order}_later when v({later}_{order})={half} td=3n
-    let {order}_first_ps = 1e12 * ({order}_first - clock_edge)
-    let {order}_later_ps = 1e12 * ({order}_later - clock_edge)
-    echo "{order}_first_ps = $&{order}_first_ps"
-    echo "{order}_later_ps = $&{order}_later_ps"
-{stages if order == "fall" else ""}
-  end
+    for order, sign in (("fall", -1), ("rise", 1)):
+        crossing = later_crossing(order, f"outp_{order}", f"outn_{order}", half, 3e-9, "clock_edge")
+        timed.append(f"""if {sign} * end_{order} > {half:g}
+  let right_{order} = 1
+{crossing}{stages if order == "fall" else ""}
 end""")
+    checks = "\n".join(f"""let {copy}_difference = v(outp_{copy}) - v(outn_{copy})
+meas tran end_{copy} find {copy}_difference at={read:g}
+let right_{copy} = 0""" for copy in ("fall", "rise", "high", "low"))
     lines.append(f"""
 .control
 set num_threads=1
-{bisection('bisect', steps, span)}alter vtrip dc = (low + high) / 2
-tran 2p 5n
+tran {TIMED_STEP:g} {end:g}
 meas tran clock_edge when v(clk)={half} rise=2
-let fall_difference = v(outp_fall) - v(outn_fall)
-let rise_difference = v(outp_rise) - v(outn_rise)
-meas tran before_fall find fall_difference at=2.98n
-meas tran before_rise find rise_difference at=2.98n
-meas tran end_fall find fall_difference at=4.98n
-meas tran end_rise find rise_difference at=4.98n
-let high_difference = v(outp_high) - v(outn_high)
-let low_difference = v(outp_low) - v(outn_low)
-meas tran end_high find high_difference at=4.98n
-meas tran end_low find low_difference at=4.98n
-let wrong = 0
-if end_fall > 0
-  let wrong = wrong + 1
+meas tran buffered_edge when v(clock_buffered_fall)={half} rise=2
+let buffered_ps = 1e12 * (buffered_edge - clock_edge)
+echo "buffered_ps = $&buffered_ps"
+{checks}
+{chr(10).join(timed)}
+if end_high > {half:g}
+  let right_high = 1
 end
-if end_rise < 0
-  let wrong = wrong + 1
+if end_low < {-half:g}
+  let right_low = 1
 end
-let repeated_wrong = 0
-if end_high < 0
-  let repeated_wrong = repeated_wrong + 1
-end
-if end_low > 0
-  let repeated_wrong = repeated_wrong + 1
-end
+let wrong = 2 - right_fall - right_rise
+let repeated_wrong = 2 - right_high - right_low
 echo "wrong = $&wrong"
 echo "repeated_wrong = $&repeated_wrong"
-{chr(10).join(timed)}
 .endc
 .end
 """)
     return "\n".join(lines)
 
 
-DECISION_FIGURES = ["trip_mv", "trip_width_uv", "wrong", "repeated_wrong"]
-DECISION_TIMES = ["fall_first_ps", "fall_later_ps", "rise_first_ps", "rise_later_ps"] + [f"{name}_ps" for name, _ in STAGES]
+DECISION_FIGURES = ["buffered_ps", "wrong", "repeated_wrong"]
+DECISION_TIMES = (["fall_ps", "fall_skew_ps", "rise_ps", "rise_skew_ps"]
+                  + [f"{stage}_ps" for stage, _, _ in STAGES])
 
 
 def power_deck(sizes, corner, code=63, cycles=16):
@@ -350,9 +492,8 @@ def power_deck(sizes, corner, code=63, cycles=16):
              f"vsquare square 0 pulse({-FULL_SCALE} {FULL_SCALE} 0.5n 50p 50p 1.95n 4n)",
              instance("power", sizes, "v(square)")]
     measures = "\n".join(f"meas tran current_{line} avg i(v{line}) from={PERIOD:g} to={stop:g}\n"
-                          f"let {line}_uw = -1e6 * {{supply}} * current_{line}\n"
+                          f"let {line}_uw = -1e6 * {corner.vdd:g} * current_{line}\n"
                           f'echo "{line}_uw = $&{line}_uw"' for line in SUPPLIES)
-    measures = measures.replace("{supply}", f"{corner.vdd:g}")
     lines.append(f".control\nset num_threads=1\ntran 5p {stop:g}\n{measures}\n.endc\n.end\n")
     return "\n".join(lines)
 
@@ -361,45 +502,66 @@ POWER_FIGURES = [f"{line}_uw" for line in SUPPLIES]
 
 
 def preamp_deck(sizes, corner, overdrive=1e-3):
-    """One evaluation from reset with a small input at code zero, where the probe is symmetric and trips at zero.
+    """Two cycles with a small input at code zero, measured in the second.
 
-    The latch takes over when its leading output has risen by a tenth of the supply. The integration time runs
-    from the buffered clock to that moment, and the gain is the preamp output difference then over the input. The
-    threshold of the latch tail pfet at the reset state is printed for reference."""
-    lines = [spice.header(f"probe preamp gain at {corner.name}", corner), core(sizes, 0), supplies(), clock(),
+    The latch takes over when its leading output has risen by a tenth of the supply, and the stacked pair when the
+    common mode of dp and dn has fallen by a tenth of the supply. The integration time runs from the buffered clock
+    to the latch's take-over. The gains are the differences on the input drains and on dp and dn at those moments
+    over the input, and the fall of the input drains is printed as well."""
+    lines = [spice.header(f"probe preamp gain at {corner.name}", corner), core(sizes, 0), supplies(), trial_clock(),
              "vcm cm 0 {supply/2}", f"vstep step 0 {overdrive:g}", instance("gain", sizes, "v(step)")]
     half = corner.vdd / 2
+    tenth = 0.1 * corner.vdd
     lines.append(f"""
 .control
 set num_threads=1
-op
-let threshold = abs(@m.xgain.xlatch_tail_p.m{PFET}[vth])
-let threshold_mv = 1e3 * threshold
-echo "threshold_mv = $&threshold_mv"
-tran 2p 2n
-meas tran buffer_edge when v(clock_buffered_gain)={half} rise=1
-meas tran trip_edge when v(xp_gain)={0.1 * corner.vdd:g} rise=1
+tran {TIMED_STEP:g} {3e-9 + TIMED_EVALUATION:g}
+meas tran buffer_edge when v(clock_buffered_gain)={half} rise=2
+meas tran reset_drain find v(xgain.drain_p) at=2.99n
+let common = (v(dp_gain) + v(dn_gain)) / 2
+meas tran stacked_edge when common={corner.vdd - tenth:g} fall=1 td=3n
+meas tran trip_edge when v(xp_gain)={tenth:g} rise=1 td=3n
+meas tran drain_handed find v(xgain.drain_n) at=$&stacked_edge
+meas tran drain_leading find v(xgain.drain_p) at=$&stacked_edge
+meas tran drain_late find v(xgain.drain_n) at=$&trip_edge
+meas tran drain_early find v(xgain.drain_p) at=$&trip_edge
 meas tran difference find v(dn_gain) at=$&trip_edge
 meas tran leading find v(dp_gain) at=$&trip_edge
 let integration_ps = 1e12 * (trip_edge - buffer_edge)
+let stacked_ps = 1e12 * (stacked_edge - buffer_edge)
 let gain = (difference - leading) / {overdrive:g}
+let stacked_gain = (drain_handed - drain_leading) / {overdrive:g}
+let drain_gain = (drain_late - drain_early) / {overdrive:g}
+let reset_drain_mv = 1e3 * reset_drain
+let drain_at_trip_mv = 1e3 * (drain_late + drain_early) / 2
 echo "integration_ps = $&integration_ps"
+echo "stacked_ps = $&stacked_ps"
 echo "gain = $&gain"
+echo "stacked_gain = $&stacked_gain"
+echo "drain_gain = $&drain_gain"
+echo "reset_drain_mv = $&reset_drain_mv"
+echo "drain_at_trip_mv = $&drain_at_trip_mv"
 .endc
 .end
 """)
     return "\n".join(lines)
 
 
-PREAMP_FIGURES = ["threshold_mv", "integration_ps", "gain"]
+PREAMP_FIGURES = ["integration_ps", "stacked_ps", "gain", "stacked_gain", "drain_gain", "reset_drain_mv",
+                  "drain_at_trip_mv"]
 
 
 def node_deck(sizes, corner, frequency=100e6):
-    """Capacitance of dp in the evaluation state at mid-integration, from an AC source holding it."""
+    """Capacitance of dp and of the input drain in the evaluation state at mid-integration.
+
+    dp and dn are held 0.3 V below the supply and the input drains settle where the stacked pair carries the input
+    pair's current. Each node is then driven by an AC source, the drain's through a large capacitor that leaves
+    its operating point alone, and its capacitance is the imaginary part of the source current."""
     lines = [spice.header(f"probe preamp node capacitance at {corner.name}", corner), core(sizes, 0), supplies(),
              "vclock clk 0 {supply}", "vcm cm 0 {supply/2}",
              "vhold_p dp 0 dc {supply-0.3} ac 1", "vhold_n dn 0 dc {supply-0.3}",
              "xnode cm cm clk outp outn dp dn xp xn clock_buffered " + " ".join(SUPPLIES) + " vss core",
+             "vdrain drive 0 dc 0 ac 0", "cdrive drive xnode.drain_p 1u",
              f"cload_p outp 0 {sizes.load_cap:g}f", f"cload_n outn 0 {sizes.load_cap:g}f"]
     lines.append(f"""
 .control
@@ -407,28 +569,35 @@ set num_threads=1
 ac lin 1 {frequency:g} {frequency:g}
 let node_ff = 1e15 * imag(-i(vhold_p)) / (2 * pi * {frequency:g})
 echo "node_ff = $&node_ff"
+alter @vhold_p[acmag] = 0
+alter @vdrain[acmag] = 1
+ac lin 1 {frequency:g} {frequency:g}
+let drain_ff = 1e15 * imag(-i(vdrain)) / (2 * pi * {frequency:g})
+echo "drain_ff = $&drain_ff"
 .endc
 .end
 """)
     return "\n".join(lines)
 
 
+NODE_FIGURES = ["node_ff", "drain_ff"]
+
+
 def input_deck(sizes, corner, frequency=1e9):
     """Bias of one input device in the evaluation state at mid-integration, and its channel noise.
 
-    Both drains sit 0.3 V below the supply, the tail gate at the supply. The drain current noise is read through a
-    current-controlled source at a frequency well above the flicker corner, and gamma = S / (4 k T gm)."""
+    dp and dn sit 0.3 V below the supply and the tail gate at the supply, and the input drains settle where the
+    stacked pair carries the input pair's current. The drain current noise is read through a current-controlled
+    source at a frequency well above the flicker corner, and gamma = S / (4 k T gm). The stacked device's gm and
+    gamma at the same point are printed as well."""
     lines = [spice.header(f"probe input pair bias at {corner.name}", corner),
              "vdd vdd 0 {supply}", "vcm g 0 dc {supply/2} ac 1", "vhold_p dp 0 {supply-0.3}", "vhold_n dn 0 {supply-0.3}",
              "vmeter drain_p sensed 0", "hnoise noise 0 vmeter 1", "rnoise noise 0 1e9",
              device("input_p", "sensed", "g", "source", "0", NFET, sizes.input_width, sizes.input_length, sizes.input_fingers),
              device("input_n", "drain_n", "g", "source", "0", NFET, sizes.input_width, sizes.input_length, sizes.input_fingers),
-             device("tail", "source", "vdd", "0", "0", NFET, sizes.tail_width, 0.15, sizes.tail_fingers)]
-    if sizes.stacked_width:
-        lines.append(device("stacked_p", "dp", "dn", "drain_p", "0", NFET, sizes.stacked_width, 0.15, 2))
-        lines.append(device("stacked_n", "dn", "dp", "drain_n", "0", NFET, sizes.stacked_width, 0.15, 2))
-    else:
-        lines += ["vshort_p drain_p dp 0", "vshort_n drain_n dn 0"]
+             device("tail", "source", "vdd", "0", "0", NFET, sizes.tail_width, 0.15, sizes.tail_fingers),
+             device("stacked_p", "dp", "dn", "drain_p", "0", NFET, sizes.stacked_width, sizes.stacked_length, 2),
+             device("stacked_n", "dn", "dp", "drain_n", "0", NFET, sizes.stacked_width, sizes.stacked_length, 2)]
     kelvin = corner.temp + 273.15
     lines.append(f"""
 .control
@@ -436,14 +605,17 @@ set num_threads=1
 op
 let id = @m.xinput_p.m{NFET}[id]
 let gm = @m.xinput_p.m{NFET}[gm]
+let stacked_gm = @m.xstacked_p.m{NFET}[gm]
 let id_ua = 1e6 * id
 let gm_us = 1e6 * gm
+let stacked_gm_us = 1e6 * stacked_gm
 let id_over_gm_mv = 1e3 * id / gm
 let source_mv = 1e3 * v(source)
 let drain_mv = 1e3 * v(drain_p)
 echo "drain_mv = $&drain_mv"
 echo "id_ua = $&id_ua"
 echo "gm_us = $&gm_us"
+echo "stacked_gm_us = $&stacked_gm_us"
 echo "id_over_gm_mv = $&id_over_gm_mv"
 echo "source_mv = $&source_mv"
 noise v(noise) vcm lin 1 {frequency:g} {frequency:g}
@@ -457,30 +629,45 @@ echo "gamma = $&gamma"
     return "\n".join(lines)
 
 
-INPUT_FIGURES = ["drain_mv", "id_ua", "gm_us", "id_over_gm_mv", "source_mv", "gamma"]
+INPUT_FIGURES = ["drain_mv", "id_ua", "gm_us", "stacked_gm_us", "id_over_gm_mv", "source_mv", "gamma"]
 
 
-def tau_deck(sizes, corner, level=0.0, frequency=100e6, circuit=None):
-    """Latch held at its metastable point with dp and dn at level, differential current injected at the two outputs.
+def tau_deck(sizes, corner, level=0.0, frequency=100e6, circuit=None, pair="latch"):
+    """One regenerative pair held at its metastable point, with a differential current injected at its two nodes.
 
-    Half the differential admittance is -g + jwC, so tau = C/g. Only node voltages are read, so the same deck works
-    on an extracted netlist whose device parameters are renumbered. circuit replaces the probe subcircuit, with
-    the same ports, to check the method on a circuit of known tau."""
-    lines = [spice.header(f"probe latch tau at {corner.name}", corner), circuit or core(sizes, 0), supplies(),
-             "vclock clk 0 {supply}", "vcm cm 0 {supply/2}", f"vhold_p dp 0 {level:g}", f"vhold_n dn 0 {level:g}",
+    Half the differential admittance is -g + jwC, so tau = C/g. For the latch, dp and dn are held at level so both
+    tails are on, and the current goes into xp and xn. For the stacked pair, the clock is high, the inputs at the
+    common mode, dp and dn are fed 0.3 V below the supply through inductors that are open at the test frequency,
+    the input drains are grounded at that frequency through large capacitors, and the current goes into dp and
+    dn. Only node voltages are read, so the same deck works on an extracted
+    netlist whose device parameters are renumbered. circuit replaces the probe subcircuit, with the same ports,
+    to check the method on a circuit of known tau."""
+    if pair == "latch":
+        holds = [f"vhold_p dp 0 {level:g}", f"vhold_n dn 0 {level:g}"]
+        first, second = "xp", "xn"
+    elif pair == "stacked":
+        holds = ["vfeed feed 0 {supply-0.3}", "lhold_p dp feed 1e6", "lhold_n dn feed 1e6",
+                 "cground_p xlatch.drain_p 0 1u", "cground_n xlatch.drain_n 0 1u"]
+        first, second = "dp", "dn"
+    else:
+        raise ValueError(f"pair must be latch or stacked, not {pair!r}")
+    lines = [spice.header(f"probe {pair} tau at {corner.name}", corner), circuit or core(sizes, 0), supplies(),
+             "vclock clk 0 {supply}", "vcm cm 0 {supply/2}", *holds,
              "xlatch cm cm clk outp outn dp dn xp xn clock_buffered " + " ".join(SUPPLIES) + " vss core",
              f"cload_p outp 0 {sizes.load_cap:g}f", f"cload_n outn 0 {sizes.load_cap:g}f",
-             "iinject_p 0 xp dc 0 ac 1", "iinject_n 0 xn dc 0 ac 1 180"]
+             f"iinject_p 0 {first} dc 0 ac 1", f"iinject_n 0 {second} dc 0 ac 1 180",
+             # without a symmetric start the operating point can land in a resolved state of the latch
+             f".nodeset v({first})={{supply/2}} v({second})={{supply/2}}"]
     lines.append(f"""
 .control
 set num_threads=1
 op
-let metastable_mv = 1e3 * (v(xp) + v(xn)) / 2
-let imbalance_mv = 1e3 * (v(xp) - v(xn))
+let metastable_mv = 1e3 * (v({first}) + v({second})) / 2
+let imbalance_mv = 1e3 * (v({first}) - v({second}))
 echo "metastable_mv = $&metastable_mv"
 echo "imbalance_mv = $&imbalance_mv"
 ac lin 1 {frequency:g} {frequency:g}
-let half_admittance = 2 / (v(xp) - v(xn))
+let half_admittance = 2 / (v({first}) - v({second}))
 let conductance = real(half_admittance)
 let capacitance = imag(half_admittance) / (2 * pi * {frequency:g})
 let gm_us = -1e6 * conductance
@@ -496,3 +683,52 @@ echo "tau_ps = $&tau_ps"
 
 
 TAU_FIGURES = ["metastable_mv", "imbalance_mv", "gm_us", "c_ff", "tau_ps"]
+
+
+PULSE_BITS = (0, BITS - 1)
+PULSE_CYCLES = 6
+
+
+def pulse_deck(sizes, corner, cycles=PULSE_CYCLES):
+    """Timing of the plate-reset pulse and the plates' levels as the evaluation starts, at code zero.
+
+    The pulse must start after the clock's falling edge and the reset fingers' gates must fall before its rising edge,
+    so that the drain resets and the inner equalizers clear what the fingers leave as they open. The plate levels
+    are read just before each rising edge from the second one on. The decisions alternate, so a plate's level
+    alternates with them, and its change over two cycles shows whether the pulse settles it."""
+    half = corner.vdd / 2
+    stop = cycles * PERIOD
+    lines = [spice.header(f"probe plate-reset pulse at {corner.name}", corner), core(sizes, 0), supplies(), clock(),
+             "vcm cm 0 {supply/2}", f"vsquare square 0 pulse({-FULL_SCALE} {FULL_SCALE} 0.5n 50p 50p 1.95n 4n)",
+             instance("pulse", sizes, "v(square)")]
+    plates = []
+    for bit in PULSE_BITS:
+        for cycle in range(1, cycles):
+            plates.append(f"meas tran plate{bit}_{cycle} find v(xpulse.plate_p{bit}) at={cycle * PERIOD + 0.99e-9:g}")
+            plates.append(f"let plate{bit}_{cycle}_mv = 1e3 * plate{bit}_{cycle}")
+            plates.append(f'echo "plate{bit}_{cycle}_mv = $&plate{bit}_{cycle}_mv"')
+    plate_lines = "\n".join(plates)
+    lines.append(f"""
+.control
+set num_threads=1
+tran {TIMED_STEP:g} {stop:g}
+meas tran clock_fall when v(clk)={half} fall=2
+meas tran clock_rise when v(clk)={half} rise=3
+meas tran pulse_start when v(xpulse.pulse_bar)={half} fall=2
+meas tran pulse_end when v(xpulse.pulse_bar)={half} rise=2
+meas tran gate_end when v(xpulse.plate_gate_p{BITS - 1})={half} fall=2
+let start_ps = 1e12 * (pulse_start - clock_fall)
+let width_ps = 1e12 * (pulse_end - pulse_start)
+let gate_margin_ps = 1e12 * (clock_rise - gate_end)
+echo "start_ps = $&start_ps"
+echo "width_ps = $&width_ps"
+echo "gate_margin_ps = $&gate_margin_ps"
+{plate_lines}
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+PULSE_FIGURES = ["start_ps", "width_ps", "gate_margin_ps"] + [f"plate{bit}_{cycle}_mv" for bit in PULSE_BITS
+                                                              for cycle in range(1, PULSE_CYCLES)]
