@@ -5,7 +5,6 @@ import os
 import re
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 from katrim import spice
@@ -22,79 +21,64 @@ BOLTZMANN = 1.380649e-23
 OVERDRIVE = 1e-3
 NOISE_TARGET_UV = 350.0
 DECISION_TARGET_PS = 750.0
-POWER_TARGET_UW = 220.0
+POWER_TARGET_UW = 280.0
 AREA_TARGET_UM2 = 5000.0
 STEP_TARGET_MV = 0.6
 DNL_TARGET_STEPS = 0.25
-STEP_AIM_MV = 0.55
-PLATE_DRIFT_LIMIT_MV = 0.1
+MEMORY_TARGET_MV = 0.1
+SIGMA_COVER = 4.5
 OFFSET_SAMPLES = 200
 OFFSET_SEED = 1
-SIGMA_COVER = 5
-DRIFT_CYCLES = 2000
+DIRECT_SAMPLES = 40
+DIRECT_SEED = 101
+DIRECT_COPIES = 4
+DIRECT_SPAN = 0.04
+DIRECT_CORNERS = ("tt", "ss_cold")
 EXTRA_CAP_FF = 1.0
+STACKED_OFFSET = 0.005
 HOT_CORNERS = ("tt", "ss_hot", "ff_hot")
-# The test cells take 10.5 to 13 um2 of layout, taps and local wiring included, per um of device width, and
-# metal-finger capacitors about 0.1 fF/um2. Rings, dummies and routing are taken as a third on top.
+OFFSET_CORNERS = ("tt", "ss_cold", "ff_hot")
+TRIM_CORNERS = ("ss_cold", "ff_hot")
+UNIT_CORNERS = ("tt", "ff_hot", "ss_cold")
+POWER_CORNERS = ("ff_hot", "ff_cold")
+FULL_CODE = 2 ** comparator.BITS - 1
+EVERY_CORNER_CODES = (1, -1, FULL_CODE, -FULL_CODE)
+CARRY_STEPS = ((7, 8), (15, 16), (31, 32), (47, 48), (55, 56))
+TRIM_CODES = (1, -1, FULL_CODE, -FULL_CODE) + tuple(sign * code for pair in CARRY_STEPS for code in pair
+                                                      for sign in (1, -1))
+
+# The test cells take 10.5 to 13 um2 of layout, taps and local wiring included, per um of device width. The drawn
+# bank caparray_l0p74 holds 63 units of 0.421 fF in 581 um2 with its dummy ring, 0.0457 fF/um2. Rings and routing
+# are taken as a third on top.
 AREA_PER_WIDTH_UM = 12.0
-FINGER_CAP_FF_PER_UM2 = 0.1
+BANK_FF_PER_UM2 = 63 * 0.4211 / 581
 AREA_OVERHEAD = 1 / 3
 GOAL_DECISION_SHARE = 1.1
 GOAL_RANGE_SHARE = 0.75
-# The plate's own wiring to ground is not drawn yet. A third of the unit is taken for it, a typical share for
-# metal fingers over field oxide, until the capacitor array cell is extracted.
-PLATE_SHARE = 1 / 3
 
-BASE = comparator.Sizes(
-    input_width=32.0, input_length=0.5, input_fingers=8, tail_width=8.0, tail_fingers=8, reset_width=1.0,
-    inner_reset_width=1.0, inner_equalizer_width=1.0, outer_equalizer_width=1.0, node_cap=0.0, stacked_width=2.0, latch_tail_width=4.0, latch_p_width=2.0,
-    latch_n_width=1.0, latch_reset_width=0.42, buffer_n_width=1.0, buffer_p_width=2.0, nand_n_width=2.0,
-    nand_p_width=3.0, output_n_width=3.0, output_p_width=6.0, unit_cap=0.15, unit_plate_cap=0.15 * PLATE_SHARE)
-CANDIDATES = {
-    "simple": BASE.with_values(stacked_width=0.0),
-    "stacked": BASE,
-    "stacked_small": BASE.with_values(input_width=16.0, input_fingers=4, tail_width=4.0, tail_fingers=4,
-                                      stacked_width=1.0, nand_p_width=2.0, output_n_width=2.0, output_p_width=4.0),
-}
+SIZES = comparator.Sizes()
+OUTPUT_PLACEMENT = SIZES.with_values(bank_node="output")
 
 
 class SizingError(RuntimeError):
     """The sizing study cannot settle a figure from its runs."""
 
 
-@dataclass(frozen=True)
-class Job:
-    name: str
-    deck: str
-    names: tuple
-    optional: tuple = ()
+def clock_period_ps(tau_ps, supply, handed_mv, other_ps=0.0):
+    """T_CLK = 2 (tau ln(VDD / V_XY0) + the other stages' delays), the period whose half lets a pair regenerate V_XY0
+    to the supply after the stages around it."""
+    if tau_ps <= 0 or supply <= 0 or handed_mv <= 0 or other_ps < 0:
+        raise SizingError(f"clock period needs positive tau, supply and V_XY0 and no negative delay, got {tau_ps}, "
+                          f"{supply}, {handed_mv}, {other_ps}")
+    return 2 * (tau_ps * math.log(supply / (handed_mv * 1e-3)) + other_ps)
 
 
-def execute(job):
-    return job.name, spice.run(job.deck, FOLDER / job.name, list(job.names), job.optional)
-
-
-def run_all(jobs, workers):
-    """Every job in its own folder, one ngspice thread each, results by job name."""
-    if workers <= 1:
-        return dict(map(execute, jobs))
-    with ProcessPoolExecutor(workers) as pool:
-        return dict(pool.map(execute, jobs))
-
-
-def clock_period_ps(tau_ps, supply, handed_mv):
-    """T_CLK = 2 tau ln(VDD / V_XY0), the period whose half lets the latch regenerate V_XY0 to the supply."""
-    if tau_ps <= 0 or supply <= 0 or handed_mv <= 0:
-        raise SizingError(f"clock period needs positive tau, supply and V_XY0, got {tau_ps}, {supply}, {handed_mv}")
-    return 2 * tau_ps * math.log(supply / (handed_mv * 1e-3))
-
-
-def noise_uv(gain, node_ff, gamma, temperature_c):
-    """Input-referred rms noise of the input pair integrated onto the preamp outputs, 4kT gamma / (A C)."""
-    if gain <= 0 or node_ff <= 0 or gamma <= 0:
-        raise SizingError(f"noise needs positive gain, capacitance and gamma, got {gain}, {node_ff}, {gamma}")
+def noise_uv(gm_us, integration_ps, gamma, temperature_c):
+    """Input-referred rms noise of a pair integrating onto its drains, 4kT gamma / (A C) with A = gm t / C."""
+    if gm_us <= 0 or integration_ps <= 0 or gamma <= 0:
+        raise SizingError(f"noise needs positive gm, integration time and gamma, got {gm_us}, {integration_ps}, {gamma}")
     kelvin = temperature_c + 273.15
-    return 1e6 * math.sqrt(4 * BOLTZMANN * kelvin * gamma / (gain * node_ff * 1e-15))
+    return 1e6 * math.sqrt(4 * BOLTZMANN * kelvin * gamma / (gm_us * 1e-6 * integration_ps * 1e-12))
 
 
 def square_law_gm(current, overdrive):
@@ -102,21 +86,6 @@ def square_law_gm(current, overdrive):
     if overdrive <= 0:
         raise SizingError(f"square law needs a positive overdrive, got {overdrive}")
     return 2 * current / overdrive
-
-
-def unit_for_step(step_ff, switch_plate_ff, share=PLATE_SHARE):
-    """Unit capacitor whose effective step Cu^2 / (Cu + Cp) is step_ff, with Cp = switch_plate_ff + share * Cu."""
-    if step_ff <= 0 or switch_plate_ff < 0:
-        raise SizingError(f"unit needs a positive step and a plate capacitance, got {step_ff}, {switch_plate_ff}")
-    low, high = step_ff, 100 * step_ff
-    for _ in range(200):
-        middle = (low + high) / 2
-        effective = middle * middle / (middle + switch_plate_ff + share * middle)
-        if effective < step_ff:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
 
 
 def extreme(values, greatest=True):
@@ -132,268 +101,302 @@ def extreme(values, greatest=True):
 
 
 def decision_ps(figures):
-    """Decision time of a decision run, the later output of the slower order, infinite where one is missing."""
+    """Decision time of a decision run, the later output of the slower order, infinite where one is wrong."""
     if figures["wrong"] > 0:
         return math.inf
     try:
-        return max(figures["fall_later_ps"], figures["rise_later_ps"])
+        return max(figures["fall_ps"], figures["rise_ps"])
     except KeyError as error:
         raise SizingError(f"a decision run with no wrong decision did not time {error}") from None
 
 
-def deck_job(name, deck, names, optional=()):
-    return Job(name, deck, tuple(names), tuple(optional))
+def referral(raised_mv, lowered_mv, offset_v=STACKED_OFFSET):
+    """Move of the trip point per volt in series with the stacked pair's p-side gate, from the trip points with the
+    gate raised and lowered by offset_v, so that the bend of the transfer over that span cancels."""
+    if offset_v <= 0:
+        raise SizingError(f"the stacked pair's referral needs a positive offset, not {offset_v}")
+    return 1e-3 * (raised_mv - lowered_mv) / (2 * offset_v)
 
 
-def decision_job(name, deck):
-    return deck_job(name, deck, comparator.DECISION_FIGURES, comparator.DECISION_TIMES)
+def steps(trips):
+    """Trim figures from the trip points in mV by signed code: first steps, carry steps, mean step and ranges.
+
+    A positive step moves the trip point away from code zero, so a negative one is a transfer that turns back."""
+    zero = trips[0]
+    found = {"step_positive_mv": trips[1] - zero, "step_negative_mv": zero - trips[-1],
+             "range_positive_mv": trips[FULL_CODE] - zero, "range_negative_mv": zero - trips[-FULL_CODE]}
+    found["mean_step_mv"] = (found["range_positive_mv"] + found["range_negative_mv"]) / (2 * FULL_CODE)
+    for low, high in CARRY_STEPS:
+        if low in trips and high in trips:
+            found[f"step_{high}_positive_mv"] = trips[high] - trips[low]
+            found[f"step_{high}_negative_mv"] = trips[-low] - trips[-high]
+    return found
 
 
-def candidate_jobs(corners):
-    jobs = []
-    for name, sizes in CANDIDATES.items():
-        jobs += [decision_job(f"candidate_{name}_decision_ss_cold", comparator.decision_deck(sizes, corners["ss_cold"])),
-                 deck_job(f"candidate_{name}_power_ff_cold", comparator.power_deck(sizes, corners["ff_cold"]),
-                          comparator.POWER_FIGURES),
-                 deck_job(f"candidate_{name}_preamp_ff_hot", comparator.preamp_deck(sizes, corners["ff_hot"]),
-                          comparator.PREAMP_FIGURES),
-                 deck_job(f"candidate_{name}_node_ff_hot", comparator.node_deck(sizes, corners["ff_hot"]), ["node_ff"]),
-                 deck_job(f"candidate_{name}_memory_ss_cold", comparator.memory_deck(sizes, corners["ss_cold"]),
-                          comparator.MEMORY_FIGURES),
-                 deck_job(f"candidate_{name}_input_ff_hot", comparator.input_deck(sizes, corners["ff_hot"]),
-                          comparator.INPUT_FIGURES)]
-    return jobs
+def worst_step(rows):
+    """Corner and value of the largest step of any kind over the corners' trim figures."""
+    return extreme({f"{name} {key.replace('_mv', '').replace('_', ' ')}": value for name, row in rows.items()
+                    for key, value in row.items() if key.startswith("step_")})
 
 
-def candidate_table(results, corners):
-    table = {}
-    for name in CANDIDATES:
-        decision = results[f"candidate_{name}_decision_ss_cold"]
-        power = results[f"candidate_{name}_power_ff_cold"]
-        preamp = results[f"candidate_{name}_preamp_ff_hot"]
-        node = results[f"candidate_{name}_node_ff_hot"]
-        bias = results[f"candidate_{name}_input_ff_hot"]
-        table[name] = {
-            "decision_ss_cold_ps": decision_ps(decision),
-            "wrong_ss_cold": decision["wrong"] + decision["repeated_wrong"],
-            "memory_ss_cold_mv": results[f"candidate_{name}_memory_ss_cold"]["memory_mv"],
-            "power_ff_cold_uw": sum(power.values()),
-            "gain_ff_hot": preamp["gain"],
-            "node_ff_hot_ff": node["node_ff"],
-            "noise_ff_hot_uv": noise_uv(linear_gain(bias, preamp, node), node["node_ff"], bias["gamma"],
-                                        corners["ff_hot"].temp),
-        }
-    return table
+def least_step(rows):
+    return extreme({f"{name} {key.replace('_mv', '').replace('_', ' ')}": value for name, row in rows.items()
+                    for key, value in row.items() if key.startswith("step_")}, greatest=False)
 
 
-def linear_gain(bias, preamp, node):
-    """Gain of plain integration, gm t / C, with gm at mid-integration and the measured integration time.
-
-    It leaves out the regeneration of a stacked pair, which amplifies that pair's own noise as much as the
-    signal, so the noise estimate from it gives the stacked pair no credit."""
-    return bias["gm_us"] * 1e-6 * preamp["integration_ps"] * 1e-12 / (node["node_ff"] * 1e-15)
+def run_deck(name, deck, names, optional=()):
+    return spice.run(deck, FOLDER / name, list(names), list(optional))
 
 
-def choose(table):
-    """The candidate that decides correctly at ss_cold in the least time."""
-    correct = {name: row["decision_ss_cold_ps"] for name, row in table.items()
-               if row["wrong_ss_cold"] == 0 and math.isfinite(row["decision_ss_cold_ps"])}
-    if not correct:
-        raise SizingError("no candidate decides correctly at ss_cold")
-    return extreme(correct, greatest=False)[0]
+def run_trip(name, sizes, corner, code=0, **options):
+    return run_deck(name, comparator.trip_deck(sizes, corner, code, **options), comparator.TRIP_FIGURES)
 
 
-def sensitivity_jobs(sizes, corners, prefix):
-    jobs = []
-    for corner in corners.values():
-        jobs.append(deck_job(f"{prefix}_{corner.name}_code_0", comparator.trip_deck(sizes, corner), comparator.TRIP_FIGURES))
-        jobs.append(deck_job(f"{prefix}_{corner.name}_extra", comparator.trip_deck(sizes, corner, extra_p=EXTRA_CAP_FF),
-                             comparator.TRIP_FIGURES))
-    return jobs
+def run_decision(name, sizes, corner, code=0):
+    """Trip point at the code, then the decision run about it."""
+    trip = run_trip(f"{name}/trip", sizes, corner, code)
+    found = run_deck(name, comparator.decision_deck(sizes, corner, 1e-3 * trip["trip_mv"], code),
+                     comparator.DECISION_FIGURES, comparator.DECISION_TIMES)
+    return {**trip, **found}
 
 
-def sensitivities(found, corners, prefix):
-    """Trip point shift in mV per fF added on dp, at each corner."""
-    return {name: (found[f"{prefix}_{name}_extra"]["trip_mv"] - found[f"{prefix}_{name}_code_0"]["trip_mv"])
-            / EXTRA_CAP_FF for name in corners}
+def run_memory(name, sizes, corner, code=0):
+    """Trip points after a full-scale decision of either sign, about the code's trip point."""
+    centre = 0.0
+    found = {}
+    if code:
+        found = run_trip(f"{name}/trip", sizes, corner, code)
+        centre = 1e-3 * found["trip_mv"]
+    for sign, label in ((1, "after_positive_mv"), (-1, "after_negative_mv")):
+        found.update(run_deck(f"{name}/{label.split('_')[1]}", comparator.memory_deck(sizes, corner, sign, code,
+                                                                                      centre=centre), [label]))
+    found["memory_mv"] = found["after_positive_mv"] - found["after_negative_mv"]
+    return found
 
 
-def unit_run(sizes, corner_name):
+def run_unit(name, sizes, corner):
     from katrim.probes import trim_unit
     return trim_unit.unit_states(sizes.unit_cap * 1e-15, sizes.unit_plate_cap * 1e-15, sizes.switch_width,
-                                 sizes.switch_length, corner_name=corner_name,
-                                 folder=FOLDER / f"unit_{corner_name}")
+                                 sizes.switch_length, corner_name=corner.name, folder=FOLDER / name)
 
 
-def drift_run(sizes, cycles):
-    from katrim.probes import plate
-    return plate.drift(sizes.unit_cap * 1e-15, sizes.unit_plate_cap * 1e-15, sizes.switch_width, sizes.switch_length,
-                       cycles=cycles, corner_name="ff_hot", folder=FOLDER / "plate_ff_hot")
-
-
-def offset_run(sizes, samples):
+def run_offset(name, sizes, corner, drain_level):
     from katrim.probes import offset
-    values = offset.offsets(sizes.input_width, sizes.input_length, sizes.input_fingers, tail_width=sizes.tail_width,
-                            samples=samples, seed=OFFSET_SEED, corner_name="tt", folder=FOLDER / "offset_tt_mm")
-    sigma = offset.sigma(values)
-    return {"samples": samples, "seed": OFFSET_SEED, "sigma_mv": 1e3 * sigma,
-            "largest_mv": 1e3 * offset.largest(values), "mean_mv": 1e3 * float(sum(values) / len(values)),
-            "expected_largest_40_mv": 1e3 * offset.expected_largest(sigma, 40),
-            "expected_largest_500_mv": 1e3 * offset.expected_largest(sigma, 500)}
+    inputs, stacked = offset.preamp_offsets(sizes, drain_level, samples=OFFSET_SAMPLES, seed=OFFSET_SEED,
+                                            corner_name=corner.name, folder=FOLDER / name)
+    return {"input": [float(value) for value in inputs], "stacked": [float(value) for value in stacked],
+            "drain_level": drain_level, "samples": OFFSET_SAMPLES, "seed": OFFSET_SEED}
+
+
+def run_direct(name, sizes, corner, count, seed):
+    """One deck of the direct Monte Carlo run, count whole comparators drawn with seed."""
+    from katrim.probes import offset
+    deck = offset.direct_deck(sizes, count, seed, corner, span=DIRECT_SPAN)
+    return {"direct": [float(value) for value in offset.direct_run(deck, FOLDER / name, count)], "seed": seed}
+
+
+def direct_tasks(corners):
+    from katrim.probes import offset
+    return [(f"direct_{name}_seed_{seed}", run_direct, (SIZES, corners[name], count, seed))
+            for name in DIRECT_CORNERS for count, seed in offset.split(DIRECT_SAMPLES, DIRECT_COPIES, DIRECT_SEED)]
 
 
 def call(task):
     name, function, arguments = task
-    return name, function(*arguments)
+    return name, function(name, *arguments)
 
 
-def run_calls(tasks, workers):
+def run_tasks(tasks, workers):
+    """Every task in its own folder, one ngspice thread each, results by task name, longest first."""
     if workers <= 1:
         return dict(map(call, tasks))
     with ProcessPoolExecutor(workers) as pool:
         return dict(pool.map(call, tasks))
 
 
-def final_jobs(sizes, corners):
-    jobs = []
-    for corner in corners.values():
-        name = corner.name
-        jobs += [deck_job(f"input_{name}", comparator.input_deck(sizes, corner), comparator.INPUT_FIGURES),
-                 deck_job(f"preamp_{name}", comparator.preamp_deck(sizes, corner, OVERDRIVE), comparator.PREAMP_FIGURES),
-                 deck_job(f"node_{name}", comparator.node_deck(sizes, corner), ["node_ff"]),
-                 deck_job(f"tau_{name}", comparator.tau_deck(sizes, corner), comparator.TAU_FIGURES),
-                 deck_job(f"memory_{name}", comparator.memory_deck(sizes, corner), comparator.MEMORY_FIGURES),
-                 decision_job(f"decision_{name}_code_0", comparator.decision_deck(sizes, corner))]
-        for code in (1, 63, -63):
-            jobs.append(deck_job(f"trip_{name}_code_{code}", comparator.trip_deck(sizes, corner, code),
-                                 comparator.TRIP_FIGURES))
-    for code in (63, -63):
-        jobs.append(decision_job(f"decision_ss_cold_code_{code}", comparator.decision_deck(sizes, corners["ss_cold"], code)))
-    for name in ("ff_cold", "ff_hot"):
-        jobs.append(deck_job(f"power_{name}", comparator.power_deck(sizes, corners[name]), comparator.POWER_FIGURES))
-    return jobs
+def first_tasks(corners):
+    """Runs whose figures the later runs do not need."""
+    tasks = []
+    for name, corner in corners.items():
+        tasks += [(f"input_{name}", run_deck, (comparator.input_deck(SIZES, corner), comparator.INPUT_FIGURES)),
+                  (f"preamp_{name}", run_deck, (comparator.preamp_deck(SIZES, corner, OVERDRIVE),
+                                                comparator.PREAMP_FIGURES)),
+                  (f"node_{name}", run_deck, (comparator.node_deck(SIZES, corner), comparator.NODE_FIGURES)),
+                  (f"tau_latch_{name}", run_deck, (comparator.tau_deck(SIZES, corner), comparator.TAU_FIGURES)),
+                  (f"tau_stacked_{name}", run_deck, (comparator.tau_deck(SIZES, corner, pair="stacked"),
+                                                     comparator.TAU_FIGURES)),
+                  (f"pulse_{name}", run_deck, (comparator.pulse_deck(SIZES, corner), comparator.PULSE_FIGURES)),
+                  (f"memory_{name}_code_0", run_memory, (SIZES, corner)),
+                  (f"decision_{name}_code_0", run_decision, (SIZES, corner)),
+                  (f"extra_{name}", trip_with, ("extra", corner)),
+                  (f"raised_{name}", trip_with, ("raised", corner)),
+                  (f"lowered_{name}", trip_with, ("lowered", corner))]
+        for code in TRIM_CODES if name in TRIM_CORNERS else EVERY_CORNER_CODES:
+            tasks.append((f"trip_{name}_code_{code}", run_trip, (SIZES, corner, code)))
+    ss_cold = corners["ss_cold"]
+    for code in (FULL_CODE, -FULL_CODE):
+        tasks.append((f"decision_ss_cold_code_{code}", run_decision, (SIZES, ss_cold, code)))
+    for name in TRIM_CORNERS:
+        tasks.append((f"memory_{name}_code_{FULL_CODE}", run_memory, (SIZES, corners[name], FULL_CODE)))
+    for name in POWER_CORNERS:
+        for code in (0, FULL_CODE):
+            tasks.append((f"power_{name}_code_{code}", run_deck, (comparator.power_deck(SIZES, corners[name], code),
+                                                                 comparator.POWER_FIGURES)))
+    tasks.append(("placement_decision_ss_cold", run_decision, (OUTPUT_PLACEMENT, ss_cold)))
+    for name in TRIM_CORNERS:
+        tasks.append((f"placement_trip_{name}", run_trip, (OUTPUT_PLACEMENT, corners[name], 0)))
+        tasks.append((f"placement_extra_{name}", trip_with, ("extra", corners[name], OUTPUT_PLACEMENT)))
+    for name in UNIT_CORNERS:
+        tasks.append((f"unit_{name}", run_unit, (SIZES, corners[name])))
+    return direct_tasks(corners) + tasks
 
 
-def study(workers, cycles=DRIFT_CYCLES, samples=OFFSET_SAMPLES):
+def trip_with(name, kind, corner, sizes=SIZES):
+    """Trip point at code zero with 1 fF more on the p side's bank node, or with a source raising or lowering the p
+    side's stacked gate."""
+    if kind == "extra":
+        return run_trip(name, sizes, corner, 0, extra_p=EXTRA_CAP_FF)
+    sign = {"raised": 1, "lowered": -1}[kind]
+    return run_trip(name, sizes, corner, 0, offset_stacked=sign * STACKED_OFFSET)
+
+
+def study(workers):
     corners = spice.corners(LIMITS)
-    results = {"corners": {name: vars(corner) for name, corner in corners.items()}}
+    results = {"corners": {name: vars(corner) for name, corner in corners.items()}, "sizes": SIZES.as_table()}
+    runs = run_tasks(first_tasks(corners), workers)
 
-    # candidates
-    found = run_all(candidate_jobs(corners), workers)
-    table = candidate_table(found, corners)
-    chosen = choose(table)
-    sizes = CANDIDATES[chosen]
-    results["candidates"] = table
-    results["chosen"] = chosen
-
-    # sensitivity and unit
-    found = run_all(sensitivity_jobs(sizes, corners, "sensitivity"), workers)
-    sensitivity = sensitivities(found, corners, "sensitivity")
-    steepest, largest = extreme(sensitivity)
-    first_unit = run_calls([(steepest, unit_run, (sizes, steepest))], 1)[steepest]
-    switch_plate_ff = 1e15 * first_unit["decoded"]["plate_cap"] - sizes.unit_plate_cap
-    step_ff = STEP_AIM_MV / largest
-    unit = round(unit_for_step(step_ff, switch_plate_ff), 4)
-    sizes = sizes.with_values(unit_cap=unit, unit_plate_cap=round(unit * PLATE_SHARE, 4))
-    results["sensitivity"] = {"mv_per_ff": sensitivity, "steepest": steepest, "first_unit_ff": CANDIDATES[chosen].unit_cap,
-                              "switch_plate_ff": switch_plate_ff, "aimed_step_ff": step_ff, "unit_ff": unit}
-
-    # unselected plates
-    drift = run_calls([("drift", drift_run, (sizes, cycles))], 1)["drift"]
-    drift_mv = abs(drift["load_change"]) * 1e15 * sensitivity["ff_hot"]
-    sizes = sizes.with_values(plate_reset="one" if drift_mv >= PLATE_DRIFT_LIMIT_MV else "none")
-    results["plates"] = {"drift": drift, "drift_mv": drift_mv, "plate_reset": sizes.plate_reset}
-
-    # final runs
-    found = run_all(final_jobs(sizes, corners) + sensitivity_jobs(sizes, corners, "trip"), workers)
-    results["final_sensitivity"] = sensitivities(found, corners, "trip")
-    calls = [(f"unit_{name}", unit_run, (sizes, name)) for name in ("tt", "ff_hot", "ss_cold")]
-    calls += [("offset", offset_run, (sizes, samples))]
-    found.update(run_calls(calls, workers))
-    results["runs"] = found
-    results["sizes"] = sizes.as_table()
+    # the offset runs hold the input drains where the bias runs found them
+    offsets = [(f"offset_{name}", run_offset, (SIZES, corners[name], 1e-3 * runs[f"input_{name}"]["drain_mv"]))
+               for name in OFFSET_CORNERS]
+    runs.update(run_tasks(offsets, workers))
+    results["runs"] = runs
     return results
+
+
+def corner_rows(results):
+    """Figures of each corner from its runs."""
+    order = list(spice.corners(LIMITS))
+    if sorted(order) != sorted(results["corners"]):
+        raise SizingError(f"the saved runs cover {sorted(results['corners'])}, the lock {sorted(order)}")
+    runs = results["runs"]
+    rows = {}
+    for name in order:
+        corner = spice.Corner(**results["corners"][name])
+        bias, preamp, node = runs[f"input_{name}"], runs[f"preamp_{name}"], runs[f"node_{name}"]
+        latch, stacked = runs[f"tau_latch_{name}"], runs[f"tau_stacked_{name}"]
+        decision = runs[f"decision_{name}_code_0"]
+        trips = {0: decision["trip_mv"]}
+        trips.update({int(key.rsplit("_", 1)[1]): found["trip_mv"] for key, found in runs.items()
+                      if key.startswith(f"trip_{name}_code_")})
+        row = {
+            "decision_ps": decision_ps(decision), "wrong": decision["wrong"],
+            "repeated_wrong": decision["repeated_wrong"], "trip_mv": decision["trip_mv"],
+            "memory_mv": runs[f"memory_{name}_code_0"]["memory_mv"],
+            "sensitivity_mv_per_ff": (runs[f"extra_{name}"]["trip_mv"] - decision["trip_mv"]) / EXTRA_CAP_FF,
+            "referral": referral(runs[f"raised_{name}"]["trip_mv"], runs[f"lowered_{name}"]["trip_mv"]),
+            "input_noise_uv": noise_uv(bias["gm_us"], preamp["integration_ps"], bias["gamma"], corner.temp),
+            **steps(trips),
+        }
+        row["stacked_noise_uv"] = abs(row["referral"]) * noise_uv(bias["stacked_gm_us"], preamp["integration_ps"],
+                                                                  bias["gamma"], corner.temp)
+        row["noise_uv"] = math.hypot(row["input_noise_uv"], row["stacked_noise_uv"])
+
+        # each pair's period, with the measured delays of the stages around it
+        output_ps = row["decision_ps"] - decision["latch_ps"]
+        handed_latch = min(preamp["gain"] * OVERDRIVE * 1e3, corner.vdd * 1e3 / 2)
+        handed_stacked = preamp["stacked_gain"] * OVERDRIVE * 1e3
+        row["latch_other_ps"] = decision["buffered_ps"] + preamp["integration_ps"] + output_ps
+        row["stacked_other_ps"] = (decision["buffered_ps"] + preamp["stacked_ps"]
+                                   + row["decision_ps"] - decision["preamp_ps"])
+        row["latch_period_ps"] = clock_period_ps(latch["tau_ps"], corner.vdd, handed_latch, row["latch_other_ps"])
+        row["stacked_period_ps"] = clock_period_ps(stacked["tau_ps"], corner.vdd, handed_stacked,
+                                                   row["stacked_other_ps"])
+        row["handed_latch_mv"], row["handed_stacked_mv"] = handed_latch, handed_stacked
+        rows[name] = row
+    return rows
+
+
+def offset_rows(results, rows):
+    """The whole preamp's offset at each corner of the offset runs, with that corner's referral."""
+    from katrim.probes import offset
+    found = {}
+    for name in OFFSET_CORNERS:
+        run = results["runs"][f"offset_{name}"]
+        whole = offset.whole(run["input"], run["stacked"], rows[name]["referral"])
+        stacked_share = offset.whole([0.0] * len(run["stacked"]), run["stacked"], rows[name]["referral"])
+        sigma = offset.sigma(whole)
+        found[name] = {"sigma_mv": 1e3 * sigma, "input_sigma_mv": 1e3 * offset.sigma(run["input"]),
+                       "stacked_sigma_mv": 1e3 * offset.sigma(run["stacked"]),
+                       "stacked_share_mv": 1e3 * offset.sigma(stacked_share),
+                       "mean_mv": 1e3 * sum(whole) / len(whole), "largest_mv": 1e3 * offset.largest(whole),
+                       "expected_largest_40_mv": 1e3 * offset.expected_largest(sigma, 40),
+                       "expected_largest_500_mv": 1e3 * offset.expected_largest(sigma, 500),
+                       "drain_mv": 1e3 * run["drain_level"], "samples": run["samples"], "seed": run["seed"]}
+    for name in DIRECT_CORNERS:
+        values = [value for key, run in results["runs"].items() if key.startswith(f"direct_{name}_seed_")
+                  for value in run["direct"]]
+        if len(values) != DIRECT_SAMPLES:
+            raise SizingError(f"the direct runs at {name} hold {len(values)} samples, not {DIRECT_SAMPLES}")
+        found[f"direct_{name}"] = {"sigma_mv": 1e3 * offset.sigma(values), "samples": len(values),
+                                   "mean_mv": 1e3 * sum(values) / len(values), "largest_mv": 1e3 * offset.largest(values)}
+    return found
+
+
+def power_rows(results):
+    """Each supply line and the total of every power run, and the worse code at each corner."""
+    runs = results["runs"]
+    found = {}
+    for name in POWER_CORNERS:
+        codes = {code: {**runs[f"power_{name}_code_{code}"]} for code in (0, FULL_CODE)}
+        for lines in codes.values():
+            lines["total_uw"] = sum(lines[line] for line in comparator.POWER_FIGURES)
+        worse, total = extreme({code: lines["total_uw"] for code, lines in codes.items()})
+        found[name] = {"codes": codes, "worse_code": worse, "worse_uw": total}
+    return found
 
 
 def summarise(results):
     """Figures and targets of the study, from its runs."""
-    order = list(spice.corners(LIMITS))
-    if sorted(order) != sorted(results["corners"]):
-        raise SizingError(f"the saved runs cover {sorted(results['corners'])}, the lock {sorted(order)}")
-    corners = {name: spice.Corner(**results["corners"][name]) for name in order}
     runs = results["runs"]
+    rows = corner_rows(results)
+    offsets = offset_rows(results, rows)
+    systematic = abs(rows["ss_cold"]["trip_mv"])
+    cover_sigma = extreme({"offset runs": offsets["ss_cold"]["sigma_mv"],
+                           "direct runs": offsets["direct_ss_cold"]["sigma_mv"]})
+    need = SIGMA_COVER * cover_sigma[1] + systematic
+    budget = {"code_0": rows["ss_cold"]["decision_ps"]}
+    budget.update({f"code_{code}": decision_ps(runs[f"decision_ss_cold_code_{code}"])
+                   for code in (FULL_CODE, -FULL_CODE)})
+    edges = {code: runs[name]["buffered_ps"] for code, name in
+             ((0, "decision_ss_cold_code_0"), (FULL_CODE, f"decision_ss_cold_code_{FULL_CODE}"),
+              (-FULL_CODE, f"decision_ss_cold_code_{-FULL_CODE}"))}
+    memories = {f"{name} code 0": abs(row["memory_mv"]) for name, row in rows.items()}
+    memories.update({f"{name} code {FULL_CODE}": abs(runs[f"memory_{name}_code_{FULL_CODE}"]["memory_mv"])
+                     for name in TRIM_CORNERS})
+    trim_rows = {name: {key: value for key, value in rows[name].items() if key.startswith("step_")}
+                 for name in rows}
+    placement = {"drain": {"decision_ps": rows["ss_cold"]["decision_ps"],
+                           **{name: rows[name]["sensitivity_mv_per_ff"] for name in TRIM_CORNERS}},
+                 "output": {"decision_ps": decision_ps(runs["placement_decision_ss_cold"]),
+                            **{name: (runs[f"placement_extra_{name}"]["trip_mv"]
+                                      - runs[f"placement_trip_{name}"]["trip_mv"]) / EXTRA_CAP_FF
+                               for name in TRIM_CORNERS}}}
+    for found in placement.values():
+        found["spread"] = found["ff_hot"] / found["ss_cold"]
     sizes = comparator.Sizes(**results["sizes"])
-    summary = {"corner": {}}
-
-    for name, corner in corners.items():
-        bias, preamp, node, tau = runs[f"input_{name}"], runs[f"preamp_{name}"], runs[f"node_{name}"], runs[f"tau_{name}"]
-        decision = runs[f"decision_{name}_code_0"]
-        zero = runs[f"trip_{name}_code_0"]["trip_mv"]
-        step = runs[f"trip_{name}_code_1"]["trip_mv"] - zero
-        range_positive = runs[f"trip_{name}_code_63"]["trip_mv"] - zero
-        range_negative = zero - runs[f"trip_{name}_code_-63"]["trip_mv"]
-        handed_mv = preamp["gain"] * OVERDRIVE * 1e3
-        summary["corner"][name] = {
-            "gm_us": bias["gm_us"], "id_ua": bias["id_ua"], "id_over_gm_mv": bias["id_over_gm_mv"],
-            "gamma": bias["gamma"], "integration_ps": preamp["integration_ps"], "gain": preamp["gain"],
-            "node_ff": node["node_ff"], "tau_ps": tau["tau_ps"], "latch_gm_us": tau["gm_us"], "latch_c_ff": tau["c_ff"],
-            "handed_mv": handed_mv, "clock_period_ps": clock_period_ps(tau["tau_ps"], corner.vdd, min(handed_mv, corner.vdd * 1e3 / 2)),
-            "decision_ps": decision_ps(decision), "wrong": decision["wrong"], "trip_mv": zero,
-            "repeated_wrong": decision["repeated_wrong"], "memory_mv": runs[f"memory_{name}"]["memory_mv"],
-            "linear_gain": linear_gain(bias, preamp, node),
-            "transient_noise_uv": noise_uv(preamp["gain"], node["node_ff"], bias["gamma"], corner.temp),
-            "sensitivity_mv_per_ff": results["final_sensitivity"][name],
-            "step_mv": step, "mean_step_mv": (range_positive + range_negative) / 126,
-            "range_positive_mv": range_positive, "range_negative_mv": range_negative,
-            "noise_uv": noise_uv(linear_gain(bias, preamp, node), node["node_ff"], bias["gamma"], corner.temp),
-        }
-
-    offset = runs["offset"]
-    systematic = max(abs(row["trip_mv"]) for row in summary["corner"].values())
-    need = SIGMA_COVER * offset["sigma_mv"] + systematic
-    least_range = extreme({name: min(row["range_positive_mv"], row["range_negative_mv"])
-                           for name, row in summary["corner"].items()}, greatest=False)
-    largest_step = extreme({name: row["step_mv"] for name, row in summary["corner"].items()})
-    slowest = extreme({name: row["decision_ps"] for name, row in summary["corner"].items()})
-    noisiest = extreme({name: summary["corner"][name]["noise_uv"] for name in HOT_CORNERS})
-    power = {name: runs[f"power_{name}"] for name in ("ff_cold", "ff_hot")}
-    budget = {f"code_{code}": decision_ps(runs[f"decision_ss_cold_code_{code}"]) for code in (63, -63)}
-    budget["code_0"] = summary["corner"]["ss_cold"]["decision_ps"]
-    worst_budget = extreme(budget)
-
-    unit_runs = {name: runs[f"unit_{name}"] for name in ("tt", "ff_hot", "ss_cold")}
-    drift = results["plates"]["drift"]
-    drift_mv = results["plates"]["drift_mv"]
-    summary.update({
-        "offset": offset, "systematic_mv": systematic, "cover_need_mv": need,
-        "least_range": least_range, "largest_step": largest_step, "slowest": slowest, "noisiest": noisiest,
-        "power": {name: {**lines, "total_uw": sum(lines.values())} for name, lines in power.items()},
-        "budget": budget, "worst_budget": worst_budget, "unit": unit_runs, "drift": drift, "drift_mv": drift_mv,
-        "plates_float": results["plates"]["plate_reset"] == "none", "sizes": sizes,
-        "area": area_estimate(sizes),
-    })
-    return summary
-
-
-def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m katrim.sizing", description="Sizing study of the comparator.")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
-    parser.add_argument("--cycles", type=int, default=DRIFT_CYCLES, help="cycles of the floating-plate run")
-    parser.add_argument("--samples", type=int, default=OFFSET_SAMPLES, help="mismatch samples of the input pair")
-    parser.add_argument("--report-only", action="store_true", help="write the report from the committed figures")
-    options = parser.parse_args(arguments)
-
-    if options.report_only:
-        results = json.loads(RUNS.read_text())
-    else:
-        results = study(options.jobs, options.cycles, options.samples)
-        RUNS.write_text(json.dumps(results, indent=1) + "\n")
-
-    summary = summarise(results)
-    REPORT.write_text(report(results, summary))
-    RESULT.write_text(result_file(results, summary))
-    print(f"wrote {REPORT.relative_to(ROOT)} and {RESULT.relative_to(ROOT)}")
-
+    return {
+        "corner": rows, "offset": offsets, "systematic_mv": systematic, "cover_sigma": cover_sigma,
+        "cover_need_mv": need,
+        "least_range": extreme({name: min(row["range_positive_mv"], row["range_negative_mv"])
+                                for name, row in rows.items()}, greatest=False),
+        "largest_step": worst_step(trim_rows), "least_step": least_step(trim_rows),
+        "slowest": extreme({name: row["decision_ps"] for name, row in rows.items()}),
+        "noisiest": extreme({name: rows[name]["noise_uv"] for name in HOT_CORNERS}),
+        "budget": budget, "worst_budget": extreme(budget), "edges": edges,
+        "edge_move_ps": max(edges.values()) - min(edges.values()),
+        "worst_memory": extreme(memories), "power": power_rows(results), "placement": placement,
+        "sizes": sizes, "area": area_estimate(sizes),
+    }
 
 
 def number(value, digits=3):
@@ -416,314 +419,441 @@ def margin(value, limit, upper=True):
     return f"{100 * share:+.0f} %"
 
 
-def report(results, summary):
-    corners = list(summary["corner"])
+def limits_table():
+    return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["spec"]}
+
+
+def section_opening(results, summary):
+    return ["# Sizing study\n",
+            "This report is written by `katrim/sizing.py` (`make sizing`) from the figures it saves in "
+            "`doc/sizing_runs.json`, and all three are committed. Do not edit it by hand. Each figure names the run "
+            "that made it. A run is one ngspice deck in `build/sizing/RUN/`, written by the study from the probe "
+            "comparator of `katrim/probes/comparator.py` and run in batch with one thread. The decks are plain SPICE "
+            "on the kit's models. The trim capacitors, the plate wiring and the fixed wiring loads are ideal "
+            "capacitors in them, every transistor is a kit device, and none of these decks is a signed-off block.\n"]
+
+
+def section_design(results, summary):
+    sizes = summary["sizes"]
+    out = ["## Design\n",
+           "The probe comparator is the revised plan's double-tail design. A two-inverter clock buffer drives the "
+           "preamp's tail, resets and equalizers. The input pair integrates on its drains, drain_p and drain_n, "
+           "which an nfet from the supply resets to a threshold below it, and a stacked cross-coupled nfet pair on "
+           "those drains regenerates onto dp and dn, which pfets reset to the supply. Equalizers join the two input "
+           "drains and join dp to dn during reset. The latch has its tail pfets, gated by dp and dn, next to its "
+           "outputs and its cross-coupled pfets at the supply. Each output is pulled up through one inverter from "
+           "its own latch output and pulled down through two from the other, and a weak cross-coupled pair holds "
+           f"both through the reset phase. Each output carries {number(sizes.load_cap)} fF.\n",
+           "Each input drain carries a six-bit bank of 2^k units of "
+           f"{number(sizes.unit_cap)} fF, each unit's plate with {number(sizes.unit_plate_cap)} fF of wiring to "
+           "vss as the drawn capacitor array extracts it, over one nfet switch of 2^k fingers of "
+           f"{number(sizes.switch_width)}/{number(sizes.switch_length)} um. The side is decoded before the banks, "
+           "so a positive code loads the p side and a negative one the n side. A pulse started by the clock's "
+           "falling edge, from an odd chain of inverters on the first clock inverter's output, returns each "
+           "deselected plate to vss through "
+           f"{number(100 * sizes.reset_share)} % of its bit's own fingers, and at least one, through a NAND of the "
+           "inverted decode and the inverted pulse. The chain hangs on the clock path whatever the code. Every "
+           f"inner node carries {number(sizes.wiring_cap)} fF of wiring, and each bank's top plate "
+           f"{number(sizes.bank_top_cap)} fF more, the drawn array's load besides its plates.\n",
+           "The study departs from the plan in the places below. All but the fifth come from probe runs made on "
+           "copies of this probe while the study was set up, which are not part of `make sizing`, and each of "
+           "those was kept because the plan's form failed a target there.\n",
+           "- The input drains have an 8 um nfet equalizer, gated by the first clock inverter's output, beside the "
+           "4 um pfet one. At ss_cold the drains reset to about 0.75 V, where the pfet barely conducts. Without the "
+           "nfet, a full-scale decision left 0.13 mV in the next one at ss_cold, and the trim transfer turned back "
+           "at the carries from 15 to 16 and from 31 to 32.\n",
+           "- Each output's pull-down nfet is gated through a second inverter instead of by the other latch output "
+           "itself. Gated directly, the held output's Miller charge favoured the last decision, 0.11 mV at ss_hot.\n",
+           "- The stacked pair is 6/0.15 um, not 2/0.15 um. The referral runs below put its offset at the input at "
+           "about 0.4 of its own, not the plan's 0.1 to 0.15, because the input pair builds only about 1.5 times "
+           "the input on its drains before the stacked pair takes over. With 2/0.15 um the whole preamp's sigma "
+           "was about 12 mV at ss_cold, three times what the trim range covers. Larger pairs (8/0.15, 4/0.3 and "
+           "8/0.3 um) cut it further but took 1045 to 1216 ps at ss_cold.\n",
+           "- The latch's reset nfets are 1 um. With 0.42 um they did not clear the latch outputs within the reset "
+           "phase at ss_hot, which left 0.2 mV of memory there.\n",
+           "- The largest bits reset their plates through an eighth of their own fingers, four for bit 5, where the "
+           "plan takes one finger a bit, to give a plate of 32 units a shorter settling time within the shortest "
+           "pulse, at the fast corners. One finger a bit was not run on these sizes. The pulse runs below show "
+           "the plates repeating from cycle to cycle.\n",
+           "- A bisection trial is two cycles long, the first at the same input. The nfet reset charges the input "
+           "drains in weak inversion and does not settle in one reset phase, so a trial started from the operating "
+           "point put the trip point at full code 2.5 mV away from where repeated decisions put it at ss_cold. A "
+           "trial is read after a 6 ns evaluation, only once the latch outputs are more than half the supply "
+           "apart, and a trial that has not resolved stops the run (DR18).\n"]
+    return out
+
+
+def section_sizes(results, summary):
+    rows = [[field, number(value) if isinstance(value, float) else str(value).lower()]
+            for field, value in summary["sizes"].as_table().items()]
+    return ["### Sizes\n", "Widths and lengths in um, capacitances in fF.\n", table(["size", "value"], rows)]
+
+
+def section_preamp(results, summary):
+    runs = results["runs"]
+    rows = summary["corner"]
+    return ["## Preamp\n",
+            "The bias runs (`input_CORNER`) hold dp and dn 0.3 V below the supply with the tail on and the inputs "
+            "at the common mode, and the input drains settle where the stacked pair carries the input pair's "
+            "current. gamma is the input device's drain current noise at 1 GHz over 4kT gm. The gain runs "
+            "(`preamp_CORNER`) clock two cycles with +1 mV at code zero and measure the second. The stacked pair "
+            "takes over when the common mode of dp and dn has fallen by a tenth of the supply, and the latch when "
+            "its leading output has risen by a tenth. The integration time runs from the buffered clock to the "
+            "latch's take-over. The drain gain is the difference on the input drains at the stacked pair's "
+            "take-over over the input, and A the difference on dp and dn at the latch's. The capacitances come from "
+            "AC runs at the bias point (`node_CORNER`), bank and wiring included.\n",
+            table(["corner", "drain reset (mV)", "drain at bias (mV)", "Id (uA)", "gm (uS)", "Id/gm (mV)",
+                   "stacked gm (uS)", "gamma", "integration (ps)", "drain gain", "A", "C drain (fF)", "C dp (fF)"],
+                  [[name, number(runs[f"preamp_{name}"]["reset_drain_mv"]), number(runs[f"input_{name}"]["drain_mv"]),
+                    number(runs[f"input_{name}"]["id_ua"]), number(runs[f"input_{name}"]["gm_us"]),
+                    number(runs[f"input_{name}"]["id_over_gm_mv"]), number(runs[f"input_{name}"]["stacked_gm_us"]),
+                    number(runs[f"input_{name}"]["gamma"]), number(runs[f"preamp_{name}"]["integration_ps"]),
+                    number(runs[f"preamp_{name}"]["stacked_gain"]), number(runs[f"preamp_{name}"]["gain"]),
+                    number(runs[f"node_{name}"]["drain_ff"]), number(runs[f"node_{name}"]["node_ff"])]
+                   for name in rows])]
+
+
+def section_regeneration(results, summary):
+    runs = results["runs"]
+    rows = summary["corner"]
+    return ["## Regeneration and clock period\n",
+            "Two pairs regenerate in turn. The tau runs hold each at a metastable point and inject a differential AC "
+            "current at its two nodes. Half the differential admittance is -g + jwC, and tau = C/g. The latch runs "
+            "(`tau_latch_CORNER`) hold dp and dn at 0 V, so both latch tails are fully on. The stacked pair's runs "
+            "(`tau_stacked_CORNER`) feed dp and dn 0.3 V below the supply through inductors and ground the input "
+            "drains at the test frequency through large capacitors, with the tail on. Only node voltages are "
+            "read.\n",
+            "Each pair's period is T_CLK = 2 (tau ln(VDD/V_XY0) + the other stages' delays). For the stacked pair "
+            "V_XY0 is the drain difference at its take-over for 1 mV, and the other stages are the buffer, the "
+            "integration up to that take-over and the path from dn at half supply to the later output. For the "
+            "latch V_XY0 is A times 1 mV, at most half the supply, and the other stages are the buffer, the "
+            "integration and the path from the latch output at half supply to the later output. The delays come "
+            "from the gain runs and from the decision runs at code zero, and the last column is twice the decision "
+            "time, the period that the decision runs imply.\n",
+            table(["corner", "stacked gm (uS)", "stacked C (fF)", "stacked tau (ps)", "V_XY0 (mV)", "T_CLK (ps)",
+                   "latch gm (uS)", "latch C (fF)", "latch tau (ps)", "V_XY0 (mV)", "T_CLK (ps)",
+                   "twice the decision (ps)"],
+                  [[name, number(runs[f"tau_stacked_{name}"]["gm_us"]), number(runs[f"tau_stacked_{name}"]["c_ff"]),
+                    number(runs[f"tau_stacked_{name}"]["tau_ps"]), number(rows[name]["handed_stacked_mv"]),
+                    number(rows[name]["stacked_period_ps"]), number(runs[f"tau_latch_{name}"]["gm_us"]),
+                    number(runs[f"tau_latch_{name}"]["c_ff"]), number(runs[f"tau_latch_{name}"]["tau_ps"]),
+                    number(rows[name]["handed_latch_mv"]), number(rows[name]["latch_period_ps"]),
+                    number(2 * rows[name]["decision_ps"])] for name in rows]),
+            "The stacked pair's gates have full overdrive while dp and dn are still high, so its tau is short at "
+            "every corner. At ss_cold the latch sits below threshold at its metastable point, and its tau is "
+            "several hundred picoseconds. There the period formula with the latch's tau overstates the period, "
+            "because dp and dn are already far apart when the latch takes over, and the decision runs follow the "
+            "stacked pair instead. The tau bench's fit of the latch's tau must therefore use the smallest "
+            "overdrives only (DR27).\n"]
+
+
+def statistical_error():
+    """Relative standard error in % of a sigma from the direct runs' sample count."""
+    return 100 / math.sqrt(2 * (DIRECT_SAMPLES - 1))
+
+
+def section_offset(results, summary):
+    offsets = summary["offset"]
+    rows = summary["corner"]
+    first = offsets[OFFSET_CORNERS[0]]
+    statistical = statistical_error()
+    out = ["## Offset\n",
+           f"The offset runs (`offset_CORNER`) put {first['samples']} copies of the preamp's two pairs in one deck on "
+           f"the corner's mismatch models with seed {first['seed']}. Each copy holds its input drains at the level "
+           "the bias run found and finds the input difference that balances the input pair's drain currents, and "
+           "the gate difference that balances its stacked pair's currents with their sources at that level. The "
+           "referral runs (`raised_CORNER` and `lowered_CORNER`) bisect the trip point with the p side's stacked "
+           f"gate {number(1e3 * STACKED_OFFSET)} mV above and below dn, and the move over the span is the stacked "
+           "pair's referral to the input. Each sample's whole offset is its input pair's offset plus its stacked "
+           "pair's, referred.\n",
+           table(["corner", "drain held at (mV)", "input pair sigma (mV)", "stacked pair sigma (mV)", "referral",
+                  "stacked share at the input (mV)", "whole sigma (mV)", "mean (mV)", "largest (mV)",
+                  "expected largest of 40 (mV)", "expected largest of 500 (mV)"],
+                 [[name, number(offsets[name]["drain_mv"]), number(offsets[name]["input_sigma_mv"]),
+                   number(offsets[name]["stacked_sigma_mv"]), number(rows[name]["referral"], 2),
+                   number(offsets[name]["stacked_share_mv"]), number(offsets[name]["sigma_mv"]),
+                   number(offsets[name]["mean_mv"], 2), number(offsets[name]["largest_mv"]),
+                   number(offsets[name]["expected_largest_40_mv"]), number(offsets[name]["expected_largest_500_mv"])]
+                  for name in OFFSET_CORNERS]),
+           f"As a second method, the direct runs (`direct_CORNER_seed_K`) bisect the trip point of {DIRECT_SAMPLES} "
+           f"whole probe comparators at tt and at ss_cold on the mismatch models, {DIRECT_COPIES} to a deck with "
+           f"seeds from {DIRECT_SEED}, every device drawing its own mismatch. A sigma from {DIRECT_SAMPLES} samples "
+           f"carries a statistical error of about {number(statistical, 2)} %.\n",
+           table(["corner", "direct sigma (mV)", "from the two pairs (mV)", "ratio", "direct mean (mV)",
+                  "direct largest (mV)"],
+                 [[name, number(offsets[f"direct_{name}"]["sigma_mv"]), number(offsets[name]["sigma_mv"]),
+                   number(offsets[f"direct_{name}"]["sigma_mv"] / offsets[name]["sigma_mv"]),
+                   number(offsets[f"direct_{name}"]["mean_mv"], 2), number(offsets[f"direct_{name}"]["largest_mv"])]
+                  for name in DIRECT_CORNERS])]
+    return out
+
+
+def section_noise(results, summary):
+    rows = summary["corner"]
+    limits = limits_table()
+    return ["## Noise\n",
+            "The input pair's noise integrated on its drains is 4kT gamma/(A C) with A = gm t/C the gain of plain "
+            "integration, so 4kT gamma/(gm t), with gm from the bias run and t the integration time of the gain run. "
+            "The stacked pair's own noise is bounded the same way from its gm at the bias point and the same time, "
+            "with the input device's gamma, and referred to the input by the referral of the offset runs. The two "
+            "add in power. The regeneration of the stacked pair amplifies its own noise as much as the signal, so "
+            "no credit is taken for it. The noise bench places both.\n",
+            table(["corner", "temperature (°C)", "input pair (uV rms)", "stacked pair bound (uV rms)",
+                   "total (uV rms)", "to the limit", "to the target"],
+                  [[name, number(results["corners"][name]["temp"]), number(rows[name]["input_noise_uv"]),
+                    number(rows[name]["stacked_noise_uv"]), number(rows[name]["noise_uv"]),
+                    margin(rows[name]["noise_uv"], limits["noise"]["max"]),
+                    margin(rows[name]["noise_uv"], NOISE_TARGET_UV)] for name in rows])]
+
+
+def section_trim(results, summary):
+    runs = results["runs"]
     rows = summary["corner"]
     sizes = summary["sizes"]
-    offset = summary["offset"]
-    power = summary["power"]
-    unit = summary["unit"]
-    drift = summary["drift"]
-    chosen = results["chosen"]
-    limits = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["spec"]}
-    out = []
-
-    out.append("# Sizing study\n")
-    out.append("This report is written by `katrim/sizing.py` (`make sizing`) from the figures it saves in "
-               "`doc/sizing_runs.json`, and all three are committed. Do not edit it by hand. Each figure names the "
-               "run that made it. A run is one ngspice deck in `build/sizing/RUN/`, "
-               "written by the study from the probe comparator of `katrim/probes/comparator.py`, run in batch with "
-               "one thread. The decks are plain SPICE on the kit's models. The trim capacitors and the fixed wiring "
-               "loads are ideal capacitors in them, every transistor is a kit device, and none of these decks is a "
-               "signed-off block.\n")
-
-    out.append("## Design\n")
-    out.append(f"The study compared three preamps and chose **{chosen}**, the one that decides correctly at ss_cold "
-               "in the least time. The probe comparator holds the two-inverter clock buffer, the preamp with its "
-               "pfet reset switches, the latch with its tail pfets gated by dp and dn, the set and reset inverters, "
-               "the NAND SR latch, an inverter on each NAND output, 25 fF on each output, a trim bank of six bits on "
-               f"each preamp output and {number(sizes.wiring_cap)} fF of wiring on every inner node. Each bit of "
-               "the bank is 2^k unit capacitors and one nfet switch of 2^k fingers of the unit switch, with the side "
-               "decoded before the banks.\n")
-    out.append("Three details of the probe come from decisions that went wrong in probe runs made while this study "
-               "was set up. Those runs are not part of `make sizing`.\n")
-    out.append("- In the latch, the tail pfet sits next to the output and the cross-coupled pfet next to the supply. "
-               "Both middle nodes are then charged to the supply during reset. With the tail next to the supply, "
-               "the two middle nodes started the next evaluation about 0.5 V apart after a full-scale cycle, and "
-               "at ss_cold the next 1 mV decision came out wrong.\n"
-               "- With the stacked pair, the input drains get their own reset pfets and an equalizing pfet, and dp "
-               "and dn get an equalizing pfet beside their reset pfets, all gated by the buffered clock. Without "
-               "them, the input drains and the loaded preamp outputs did not return to the same level within the "
-               "reset phase, and a constant +1 mV input decided alternately high and low at tt.\n"
-               "- The reset fingers of the deselected plates are driven from the first clock inverter, so they open "
-               "before the buffered clock turns the tail on. Resetting through every finger of each bit, instead "
-               "of one, loaded that inverter so much at ss_cold that the reset phase started about half a "
-               "nanosecond late.\n")
-
-    out.append("### Candidates\n")
-    out.append("Each candidate ran the decision deck at ss_cold at code zero, the power deck at ff_cold at code +63, "
-               "and the gain, node and bias decks at ff_hot, with the first 0.15 fF unit and floating plates. The "
-               "final runs below, with the chosen unit and the plate reset, are slower and draw more. Runs `candidate_NAME_decision_ss_cold`, "
-               "`candidate_NAME_power_ff_cold`, `candidate_NAME_preamp_ff_hot`, `candidate_NAME_node_ff_hot` and "
-               "`candidate_NAME_input_ff_hot`.\n")
-    candidate_rows = []
-    for name, row in results["candidates"].items():
-        candidate = CANDIDATES[name]
-        form = f"stacked {number(candidate.stacked_width)} um" if candidate.stacked_width else "none"
-        candidate_rows.append([name, f"{number(candidate.input_width)}/{candidate.input_length:g}",
-                               number(candidate.tail_width), form,
-                               number(row["decision_ss_cold_ps"]) if math.isfinite(row["decision_ss_cold_ps"])
-                               else "no decision",
-                               int(row["wrong_ss_cold"]), number(row["memory_ss_cold_mv"], 2),
-                               number(row["power_ff_cold_uw"]), number(row["gain_ff_hot"]),
-                               number(row["node_ff_hot_ff"]), number(row["noise_ff_hot_uv"])])
-    out.append(table(["candidate", "input pair W/L (um)", "tail W (um)", "cross-coupled pair", "decision at ss_cold (ps)",
-                      "wrong", "memory at ss_cold (mV)", "power at ff_cold (uW)", "gain A at ff_hot",
-                      "C at ff_hot (fF)", "noise at ff_hot (uV)"], candidate_rows))
-    out.append("Without the stacked pair, the preamp hands the latch about A times 1 mV, and at ss_cold the latch "
-               "regenerates from that with a time constant of hundreds of picoseconds, because the supply of 1.62 V "
-               "is barely above the sum of the nfet and pfet thresholds there and the latch devices sit below "
-               "threshold at the metastable point. The stacked pair regenerates inside the preamp while dp and dn "
-               "are still high and its gates have full overdrive, so the latch receives a large difference. Its gain "
-               "A includes that regeneration, which also amplifies the pair's own noise. The noise column therefore "
-               "uses the gain of plain integration, gm times the integration time over C, described under Noise. "
-               "The wrong column counts the 1 mV decisions after a full-scale one of either sign, and the memory "
-               "column is the move of the trip point between a cycle after full scale of one sign and of the other "
-               "(runs `candidate_NAME_memory_ss_cold`).\n")
-
-    out.append("### Sizes\n")
-    size_rows = [[field, number(value) if isinstance(value, float) else str(value).lower()]
-                 for field, value in sizes.as_table().items()]
-    out.append("Widths and lengths in um, capacitances in fF. The unit capacitor and its plate wiring come from the "
-               "trim step below.\n")
-    out.append(table(["size", "value"], size_rows))
-
-    out.append("## Preamp\n")
-    out.append("The bias runs (`input_CORNER`) hold one input device at mid-integration, with dp and dn 0.3 V below "
-               "the supply, the stacked pair between them and the input drains, and the tail gate at the supply. "
-               "The input drain then sits at the level in the table. gamma is the device's drain "
-               "current noise at 1 GHz over 4kT gm. The gain runs (`preamp_CORNER`) start one evaluation from reset "
-               "with +1 mV at code zero. The latch takes over when its leading output has risen by a tenth of the "
-               "supply, the integration time runs from the buffered clock to that moment, and A is the preamp "
-               "output difference then over the input. C is the capacitance of dp at mid-integration in the "
-               "evaluation state, from an AC run (`node_CORNER`), bank and wiring included.\n")
-    out.append(table(["corner", "input drain (mV)", "Id (uA)", "gm (uS)", "Id/gm (mV)", "gamma", "integration (ps)",
-                      "A", "C (fF)"],
-                     [[name, number(results["runs"][f"input_{name}"]["drain_mv"]), number(rows[name]["id_ua"]),
-                       number(rows[name]["gm_us"]),
-                       number(rows[name]["id_over_gm_mv"]), number(rows[name]["gamma"]),
-                       number(rows[name]["integration_ps"]), number(rows[name]["gain"]), number(rows[name]["node_ff"])]
-                      for name in corners]))
-
-    out.append("## Latch regeneration and clock period\n")
-    out.append("The tau runs (`tau_CORNER`) hold dp and dn at 0 V, so both latch tails are fully on, find the "
-               "metastable point from the operating point and inject a differential AC current at the two latch "
-               "outputs. Half the differential admittance is -g + jwC, and tau = C/g. Only node voltages are read, "
-               "so the same deck works on an extracted netlist. V_XY0 is A times 1 mV, and the clock period is "
-               "T_CLK = 2 tau ln(VDD/V_XY0), compared with the 2000 ps of 500 MHz. Where A times 1 mV exceeds half "
-               "the supply, V_XY0 is taken as half the supply.\n")
-    out.append(table(["corner", "metastable gm (uS)", "C (fF)", "tau (ps)", "V_XY0 (mV)", "T_CLK (ps)"],
-                     [[name, number(rows[name]["latch_gm_us"]), number(rows[name]["latch_c_ff"]),
-                       number(rows[name]["tau_ps"]), number(rows[name]["handed_mv"]),
-                       number(rows[name]["clock_period_ps"])] for name in corners]))
-
-    out.append("## Offset\n")
-    out.append(f"The offset run (`offset_tt_mm`) puts {offset['samples']} copies of the input pair with their tails "
-               f"in one deck on the tt_mm models with seed {offset['seed']}, each drawing its own mismatch, and "
-               "finds each pair's offset as the zero crossing of the drain current difference in one DC sweep of "
-               "the shared input.\n")
-    out.append(table(["figure", "value (mV)"],
-                     [["sigma", number(offset["sigma_mv"])], ["mean", number(offset["mean_mv"])],
-                      ["largest sample", number(offset["largest_mv"])],
-                      ["expected largest of 40", number(offset["expected_largest_40_mv"])],
-                      ["expected largest of 500", number(offset["expected_largest_500_mv"])]]))
-
-    out.append("## Noise\n")
-    out.append("The input-referred noise is estimated as 4kT gamma/(A C) from the preamp and bias runs at 27 and "
-               "125 °C, against the 500 uV limit and the 350 uV design target. The transient gain A includes the "
-               "regeneration of the stacked pair, which amplifies the pair's own noise as much as the signal, so "
-               "the estimate from it is a lower bound. The estimate that the study carries uses the gain of plain "
-               "integration instead, gm times the integration time over C, which gives the stacked pair no credit. "
-               "Neither includes the stacked pair's own noise, which the noise bench has to place.\n")
-    out.append(table(["corner", "temperature (°C)", "A of integration", "A C (fF)", "noise (uV rms)",
-                      "to the limit", "to the target", "with the transient A (uV rms)"],
-                     [[name, number(summary_corner_temperature(results, name)), number(rows[name]["linear_gain"]),
-                       number(rows[name]["linear_gain"] * rows[name]["node_ff"]), number(rows[name]["noise_uv"]),
-                       margin(rows[name]["noise_uv"], limits["noise"]["max"]),
-                       margin(rows[name]["noise_uv"], NOISE_TARGET_UV), number(rows[name]["transient_noise_uv"])]
-                      for name in HOT_CORNERS]))
-
-    sensitivity = results["sensitivity"]
-    out.append("## Trim bank\n")
-    out.append(f"The sensitivity runs (`sensitivity_CORNER_code_0` and `sensitivity_CORNER_extra`) bisect the trip "
-               f"point with and without {number(EXTRA_CAP_FF)} fF more on dp, with a bank of "
-               f"{number(sensitivity['first_unit_ff'])} fF units. The steepest corner, {sensitivity['steepest']}, sets "
-               f"the unit, so that the step there is {STEP_AIM_MV} mV against the {STEP_TARGET_MV} mV target. The "
-               f"switch's own plate capacitance, {number(1e3 * sensitivity['switch_plate_ff'])} aF, came from the "
-               f"unit run at that corner with a {number(sensitivity['first_unit_ff'])} fF unit, and the plate wiring "
-               f"is taken as {PLATE_SHARE:.2f} of the unit. The unit capacitor is then "
-               f"{number(sensitivity['unit_ff'])} fF.\n")
-    out.append("The unit runs (`unit_CORNER`) hold the top node 0.3 V below the supply and give the load of one unit "
-               "in the four states, with the side decoded before the banks and, for comparison, with a bit switch "
-               "and a side switch in series.\n")
-    unit_rows = []
-    for name, found in unit.items():
-        for form in ("decoded", "series"):
-            states = found[form]["states"]
-            unit_rows.append([name, form] + [number(1e18 * states[state]) for state in
-                                             ("selected_set", "selected_clear", "deselected_set", "deselected_clear")]
-                             + [number(1e18 * found[form]["step"]), number(1e18 * found[form]["plate_cap"])])
-    out.append(table(["corner", "switches", "selected, set (aF)", "selected, clear (aF)", "deselected, set (aF)",
-                      "deselected, clear (aF)", "step (aF)", "plate Cp (aF)"], unit_rows))
-    out.append("With the chosen unit, the trip runs (`trip_CORNER_code_0` and `trip_CORNER_extra`) measure the "
-               "sensitivity again, and the trip runs `trip_CORNER_code_K` bisect the trip point at codes +1, +63 and "
-               "-63. The step is the move from code 0 to +1, the mean step is the "
-               "whole span over 126 codes, and each range is the move from code zero to full code of that sign. The "
-               "off-state load of one bank is 63 times the off-state load of a unit.\n")
-    out.append(table(["corner", "sensitivity (mV/fF)", "step (mV)", "mean step (mV)", "range + (mV)", "range - (mV)"],
-                     [[name, number(rows[name]["sensitivity_mv_per_ff"]), number(rows[name]["step_mv"]),
-                       number(rows[name]["mean_step_mv"]), number(rows[name]["range_positive_mv"]),
-                       number(rows[name]["range_negative_mv"])] for name in corners]))
-    out.append("As a second method, the sensitivity times the effective unit step of the unit run predicts the first "
-               "step at the corners that have a unit run.\n")
-    out.append(table(["corner", "effective unit (aF)", "predicted step (mV)", "simulated step (mV)", "ratio"],
-                     [[name, number(1e18 * unit[name]["decoded"]["step"]),
-                       number(rows[name]["sensitivity_mv_per_ff"] * 1e15 * unit[name]["decoded"]["step"]),
-                       number(rows[name]["step_mv"]),
-                       number(rows[name]["step_mv"] / (rows[name]["sensitivity_mv_per_ff"] * 1e15
-                                                       * unit[name]["decoded"]["step"]))]
-                      for name in unit]))
-    off_load = 63 * unit["tt"]["decoded"]["off_load"] * 1e15
-    least_name, least_value = summary["least_range"]
+    out = ["## Trim bank\n",
+           "The trip runs (`trip_CORNER_code_K`) bisect the trip point at signed codes, each trial two cycles at "
+           "the same input, and the decision runs give code zero's. At every corner they run codes +-1 and +-63, "
+           "and at ss_cold and ff_hot, where the range is least and the step greatest, also both codes of the "
+           "carries below, where the count of deselected reset fingers jumps. A step is the move of the trip "
+           "point away from code zero, so a negative step is a transfer that turns back. The sensitivity runs "
+           "(`extra_CORNER`) add 1 fF on drain_p at code zero.\n",
+           table(["corner", "sensitivity (mV/fF)", "step +1 (mV)", "step -1 (mV)", "mean step (mV)",
+                  "range + (mV)", "range - (mV)"],
+                 [[name, number(row["sensitivity_mv_per_ff"]), number(row["step_positive_mv"]),
+                   number(row["step_negative_mv"]), number(row["mean_step_mv"]), number(row["range_positive_mv"]),
+                   number(row["range_negative_mv"])] for name, row in rows.items()]),
+           table(["carry"] + [f"{name} {sign} (mV)" for name in TRIM_CORNERS for sign in ("+", "-")],
+                 [[f"{low} to {high}"] + [number(rows[name][f"step_{high}_{sign}_mv"]) for name in TRIM_CORNERS
+                                          for sign in ("positive", "negative")] for low, high in CARRY_STEPS])]
     step_name, step_value = summary["largest_step"]
-    backward = [name for name in corners if rows[name]["step_mv"] <= 0]
-    if backward:
-        out.append(f"The first step is not positive at {', '.join(backward)}, so the transfer is not monotonic "
-                   "from code 0 to code 1 there. Bit 0 is one finger, and with the plate reset that finger is the "
-                   "reset finger itself, so its switching charge lands on the smallest plate. That is the likely "
-                   "cause, and the trim bench is to measure it.\n")
-    out.append(f"The smallest range is {number(least_value)} mV at {least_name}. Five sigma of the offset plus the "
-               f"largest systematic trip point of the probe at code zero ({number(summary['systematic_mv'], 2)} mV) "
-               f"needs {number(summary['cover_need_mv'])} mV, a margin of "
-               f"{margin(least_value, summary['cover_need_mv'], upper=False)}. The largest first step is "
-               f"{number(step_value)} mV at {step_name}, against the {STEP_TARGET_MV} mV target. The DNL target is "
-               f"{DNL_TARGET_STEPS} step, the plan's design target for the trim DNL row, and the capacitor ratio "
-               "check of the drawn array takes its tolerance from it. The off-state load "
-               f"is {number(off_load)} fF on each side at tt. The probe is drawn symmetric, yet its trip point at "
-               "code zero is not zero at every corner, and this study did not trace why. The layout's own "
-               "systematic offset comes from the extracted comparator.\n")
+    low_name, low_value = summary["least_step"]
+    least_name, least_value = summary["least_range"]
+    offsets = summary["offset"]
+    out.append(f"The largest step is {number(step_value)} mV ({step_name}), against the {STEP_TARGET_MV} mV target, "
+               f"and the least {number(low_value)} mV ({low_name}). The least range is {number(least_value)} mV at "
+               f"{least_name}. The coverage target at ss_cold is {SIGMA_COVER} times the whole preamp's sigma there, "
+               f"the larger of the two methods below ({number(summary['cover_sigma'][1])} mV from the "
+               f"{summary['cover_sigma'][0]}), plus the probe's systematic trip point at code zero "
+               f"({number(summary['systematic_mv'], 2)} mV), {number(summary['cover_need_mv'])} mV, a margin of "
+               f"{margin(least_value, summary['cover_need_mv'], upper=False)}. The probe is symmetric, so its "
+               "systematic trip point is close to zero, and the layout's comes from the extracted comparator. A "
+               f"sigma from {DIRECT_SAMPLES} samples carries about {number(statistical_error(), 2)} % of statistical "
+               "error" + (", more than this margin.\n" if least_value - summary["cover_need_mv"]
+                          < statistical_error() / 100 * summary["cover_need_mv"] else ".\n"))
+    unit = {name: runs[f"unit_{name}"] for name in UNIT_CORNERS}
+    out.append("As a second method, the unit runs (`unit_CORNER`) give the load of one unit in the four states with "
+               "the top node 0.3 V below the supply, and the sensitivity times the effective unit predicts the mean "
+               "step. The last column is the effective unit with a bit switch and a side switch in series, which "
+               "the plan rules out (DR1).\n")
+    out.append(table(["corner", "selected (aF)", "deselected (aF)", "effective unit (aF)", "predicted step (mV)",
+                      "mean step (mV)", "ratio", "in series (aF)"],
+                     [[name, number(1e18 * unit[name]["decoded"]["states"]["selected_set"]),
+                       number(1e18 * unit[name]["decoded"]["off_load"]), number(1e18 * unit[name]["decoded"]["step"]),
+                       number(rows[name]["sensitivity_mv_per_ff"] * 1e15 * unit[name]["decoded"]["step"]),
+                       number(rows[name]["mean_step_mv"]),
+                       number(rows[name]["mean_step_mv"] / (rows[name]["sensitivity_mv_per_ff"] * 1e15
+                                                            * unit[name]["decoded"]["step"])),
+                       number(1e18 * unit[name]["series"]["step"])]
+                      for name in UNIT_CORNERS]))
+    out.append("### Plate reset\n")
+    out.append(f"The pulse runs (`pulse_CORNER`) clock {comparator.PULSE_CYCLES} cycles with decisions alternating at "
+               "code zero. The pulse starts after the clock's falling edge, and the reset finger's gate of bit 5 must "
+               "fall before the rising edge, so that the drain resets and the equalizers clear what the fingers leave "
+               "as they open (DR23). The plates of bits 0 and 5 are read just before each rising edge from the "
+               "second on, and the table gives the last reads. Their levels alternate with the decisions, so the "
+               "last column compares each level with the one two cycles later, leaving out the first read, which "
+               "follows the cycle that started from the operating point.\n")
+    out.append(table(["corner", "pulse start after the falling edge (ps)", "pulse width (ps)",
+                      "gate falls before the rising edge (ps)", "bit 0 plate (mV)", "bit 5 plate (mV)",
+                      "largest move over two cycles (mV)"],
+                     [[name, number(runs[f"pulse_{name}"]["start_ps"]), number(runs[f"pulse_{name}"]["width_ps"]),
+                       number(runs[f"pulse_{name}"]["gate_margin_ps"]),
+                       number(runs[f"pulse_{name}"][f"plate0_{comparator.PULSE_CYCLES - 1}_mv"]),
+                       number(runs[f"pulse_{name}"][f"plate5_{comparator.PULSE_CYCLES - 1}_mv"]),
+                       number(plate_move(runs[f"pulse_{name}"]), 2)] for name in rows]))
+    out.append("Bit 0's plate sits below vss because its one finger leaves its channel charge on it as it opens. That "
+               "charge is the same every cycle, and the drain's share of it is cleared while the drain reset is "
+               "still on.\n")
+    return out
 
-    out.append("### Unselected plates\n")
-    out.append(f"The plate run (`plate_ff_hot`) drives a whole bank of deselected units with a preamp-like dp "
-               f"waveform for {drift['cycles']} cycles at ff_hot. The bank's off-state load over the fall moved by "
-               f"{number(1e18 * drift['load_change'])} aF from the first cycle to the last. At the "
-               f"{number(results['sensitivity']['mv_per_ff']['ff_hot'])} mV/fF of ff_hot, that moves the trip point at "
-               f"full code by {number(summary['drift_mv'], 2)} mV between a fresh code and a settled one. ")
-    if summary["plates_float"]:
-        out.append(f"That is below {PLATE_DRIFT_LIMIT_MV} mV, so the deselected plates are left floating and no "
-                   "plate reset is built.\n")
-    else:
-        out.append(f"That is above {PLATE_DRIFT_LIMIT_MV} mV, so each deselected plate is returned to vss while the "
-                   "clock is low through one of its bit's own switch fingers, and the power runs carry it. The "
-                   "finger's gate is (trim[k] AND side) OR clock low. The plan forms it as a NAND of the decode gate "
-                   "and the buffered clock, but that gate falls only after the buffered clock has turned the tail "
-                   "on. The probe takes clock low from the first clock inverter instead, which stands in for a pass "
-                   "gate on each bit, so the fingers open before the tail turns on.\n")
 
-    out.append("## Decision time at ss_cold\n")
-    out.append("The decision runs (`decision_CORNER_code_0`, `decision_ss_cold_code_63` and "
-               "`decision_ss_cold_code_-63`) bisect the trip point, then apply full scale of one sign and 1 mV of "
-               "the other sign about it, in both orders, with the second evaluation stretched to a whole period so "
-               "that a slow decision is still timed. The decision time runs from the clock edge at 50 % to the later "
-               "of the two outputs at 50 %. The nodes below are from the order that ends with the n side winning, "
-               "at code zero, in the order they cross. The first output follows the first NAND and the later output "
-               "the second.\n")
-    stage = results["runs"]["decision_ss_cold_code_0"]
-    marks = [("clock buffer", stage["buffer_ps"]), ("preamp output at half supply", stage["preamp_ps"]),
-             ("latch output at half supply", stage["latch_ps"]), ("reset inverter", stage["set_reset_ps"]),
-             ("first NAND", stage["q_bar_ps"]), ("second NAND", stage["q_ps"]),
-             ("first output", stage["fall_first_ps"]), ("later output", stage["fall_later_ps"])]
+def plate_move(pulse):
+    """Largest change in mV of a read plate level over two cycles, which the alternating decisions leave alone.
+
+    The first read follows the cycle that started from the operating point, so it is left out."""
+    moves = []
+    for bit in comparator.PULSE_BITS:
+        levels = [pulse[f"plate{bit}_{cycle}_mv"] for cycle in range(2, comparator.PULSE_CYCLES)]
+        moves += [abs(later - earlier) for earlier, later in zip(levels, levels[2:])]
+    if not moves:
+        raise SizingError("the pulse run read too few cycles to compare")
+    return max(moves)
+
+
+def section_placement(results, summary):
+    placement = summary["placement"]
+    return ["### Bank placement\n",
+            "The plan puts the banks on the input drains, where the statement of work's preamp outputs would be dp "
+            "and dn (DR17). The placement runs (`placement_decision_ss_cold`, `placement_trip_CORNER` and "
+            "`placement_extra_CORNER`) repeat the decision run at ss_cold and the sensitivity runs at ss_cold and "
+            "ff_hot with the same banks on dp and dn.\n",
+            table(["banks on", "decision at ss_cold, code zero (ps)", "sensitivity at ss_cold (mV/fF)",
+                   "sensitivity at ff_hot (mV/fF)", "spread, ff_hot over ss_cold"],
+                  [[{"drain": "input drains", "output": "dp and dn"}[name], number(found["decision_ps"]),
+                    number(found["ss_cold"]), number(found["ff_hot"]), number(found["spread"])]
+                   for name, found in placement.items()])]
+
+
+def section_decision(results, summary):
+    runs = results["runs"]
+    limits = limits_table()
+    stage = runs["decision_ss_cold_code_0"]
+    marks = [("buffered clock", stage["buffer_ps"]), ("dn at half supply", stage["preamp_ps"]),
+             ("latch output at half supply", stage["latch_ps"]), ("drive inverter", stage["drive_ps"]),
+             ("first output", stage["fall_ps"] - stage["fall_skew_ps"]), ("later output", stage["fall_ps"])]
     previous = 0.0
     stage_rows = []
     for label, time in sorted(marks, key=lambda mark: mark[1]):
         stage_rows.append([label, number(time), number(time - previous)])
         previous = time
-    out.append(table(["node reaches 50 %", "after the clock edge (ps)", "stage (ps)"], stage_rows))
-    out.append(table(["code", "decision time at ss_cold (ps)", "to the 1000 ps limit", "to the 750 ps target"],
-                     [[code.replace("code_", ""), number(value), margin(value, limits["decision"]["max"]),
-                       margin(value, DECISION_TARGET_PS)] for code, value in summary["budget"].items()]))
-    out.append("At every corner the decision runs also repeat the sign of the full-scale cycle in two more copies, "
-               "and the memory runs (`memory_CORNER`) bisect the trip point with each trial two cycles long, the "
-               "first at full scale of one sign. A one-cycle bisection from reset cannot see what one decision "
-               "leaves in the next.\n")
-    out.append(table(["corner", "decision time at code zero (ps)", "wrong, other sign", "wrong, same sign",
-                      "trip after +full scale (mV)", "trip after -full scale (mV)"],
-                     [[name, number(rows[name]["decision_ps"]), int(rows[name]["wrong"]), int(rows[name]["repeated_wrong"]),
-                       number(results["runs"][f"memory_{name}"]["after_positive_mv"], 2),
-                       number(results["runs"][f"memory_{name}"]["after_negative_mv"], 2)] for name in corners]))
+    edges = summary["edges"]
+    return ["## Decision time at ss_cold\n",
+            "The decision runs (`decision_CORNER_code_0`, `decision_ss_cold_code_63` and "
+            "`decision_ss_cold_code_-63`) bisect the trip point at the code, then apply full scale of one sign and "
+            "1 mV of the other about it, in both orders, with the second evaluation two nanoseconds long. The "
+            "decision time runs from the clock edge at 50 % to the later of the two outputs at 50 %, whichever "
+            "switches last. The stages below are from the order that ends with the n side winning, at code zero.\n",
+            table(["node reaches 50 %", "after the clock edge (ps)", "stage (ps)"], stage_rows),
+            table(["code", "decision time at ss_cold (ps)", "to the 1000 ps limit", "to the 750 ps target",
+                   "buffered clock edge (ps)"],
+                  [[code.replace("code_", ""), number(value), margin(value, limits["decision"]["max"]),
+                    margin(value, DECISION_TARGET_PS), f"{edges[int(code.replace('code_', ''))]:.2f}"]
+                   for code, value in summary["budget"].items()]),
+            f"The buffered clock edge moves by {summary['edge_move_ps']:.2f} ps between the codes, because the "
+            "plate-reset pulse and its gates load the clock path by the same amount at every code (DR22).\n"]
 
-    out.append("## Power\n")
-    out.append("The power runs (`power_ff_cold` and `power_ff_hot`) clock 17 cycles at 500 MHz with the input a "
-               "full-scale square wave, so the decisions alternate, at code +63 with 25 fF on each output, and "
-               "average each supply line over the last 16 cycles.\n")
-    line_names = [line.replace("vdd_", "") for line in comparator.SUPPLIES]
-    out.append(table(["corner"] + [f"{name} (uW)" for name in line_names] + ["total (uW)"],
-                     [[name] + [number(power[name][f"{line}_uw"]) for line in comparator.SUPPLIES]
-                      + [number(power[name]["total_uw"])] for name in power]))
 
-    hand = {name: 2 * 0.5 * sizes.load_cap * 1e-15 * results["corners"][name]["vdd"] ** 2 / comparator.PERIOD * 1e6
+def section_memory(results, summary):
+    runs = results["runs"]
+    rows = summary["corner"]
+    worst_name, worst_value = summary["worst_memory"]
+    return ["## Memory and wrong decisions\n",
+            "The memory runs (`memory_CORNER_code_K`) bisect the trip point with the first cycle of each trial at "
+            "full scale of one sign and the second at the trial's input. The memory is the trip point after "
+            "positive full scale less the one after negative full scale, at code zero at every corner and at full "
+            "code at ss_cold and ff_hot. The decision runs also repeat the sign of the full-scale cycle in two more "
+            "copies, counted apart.\n",
+            table(["corner", "code", "trip after +full scale (mV)", "trip after -full scale (mV)", "memory (mV)",
+                   "wrong, other sign", "wrong, same sign"],
+                  [[name, 0, number(runs[f"memory_{name}_code_0"]["after_positive_mv"], 2),
+                    number(runs[f"memory_{name}_code_0"]["after_negative_mv"], 2), number(rows[name]["memory_mv"], 2),
+                    int(rows[name]["wrong"]), int(rows[name]["repeated_wrong"])] for name in rows]
+                  + [[name, FULL_CODE, number(runs[f"memory_{name}_code_{FULL_CODE}"]["after_positive_mv"]),
+                      number(runs[f"memory_{name}_code_{FULL_CODE}"]["after_negative_mv"]),
+                      number(runs[f"memory_{name}_code_{FULL_CODE}"]["memory_mv"], 2), "", ""]
+                     for name in TRIM_CORNERS]),
+            f"The largest memory is {number(worst_value, 2)} mV ({worst_name}) against the plan's "
+            f"{MEMORY_TARGET_MV} mV. The bisections end at a width of about 19 uV, which bounds how finely the "
+            "memory is resolved.\n"]
+
+
+def section_power(results, summary):
+    power = summary["power"]
+    sizes = summary["sizes"]
+    limits = limits_table()
+    names = [line.replace("vdd_", "") for line in comparator.SUPPLIES]
+    rows = []
+    for name, found in power.items():
+        for code, lines in found["codes"].items():
+            rows.append([name, code] + [number(lines[f"{line}_uw"]) for line in comparator.SUPPLIES]
+                        + [number(lines["total_uw"])])
+    hand = {name: sizes.load_cap * 1e-15 * results["corners"][name]["vdd"] ** 2 / comparator.PERIOD * 1e6
             for name in power}
-    out.append("With the decisions alternating, one output rises every cycle, so the two 25 fF loads alone take "
-               "C V^2 f from the output line. The rest of that line is the output inverters' own capacitance and "
-               "crossover current.\n")
-    out.append(table(["corner", "output line (uW)", "25 fF loads by C V^2 f (uW)"],
-                     [[name, number(power[name]["vdd_output_uw"]), number(hand[name])] for name in power]))
+    return ["## Power\n",
+            "The power runs (`power_CORNER_code_K`) clock 17 cycles at 500 MHz with the input a full-scale square "
+            "wave, so the decisions alternate, with 25 fF on each output, and average each supply line over the last "
+            "16. The plate line feeds the pulse chain and the plate-reset NANDs, and the logic line the drive "
+            "inverters.\n",
+            table(["corner", "code"] + [f"{name} (uW)" for name in names] + ["total (uW)"], rows),
+            table(["corner", "worse code", "total (uW)", "to the 300 uW limit", "to the 280 uW target"],
+                  [[name, found["worse_code"], number(found["worse_uw"]),
+                    margin(found["worse_uw"], limits["power"]["max"]), margin(found["worse_uw"], POWER_TARGET_UW)]
+                   for name, found in power.items()]),
+            "With the decisions alternating, one output rises every cycle, so the two loads take C V^2 f from the "
+            "output line. The rest of that line is the drive devices' and the holding pair's own charge and "
+            "crossover current.\n",
+            table(["corner", "output line at code zero (uW)", "25 fF by C V^2 f (uW)"],
+                  [[name, number(power[name]["codes"][0]["vdd_output_uw"]), number(hand[name])] for name in power]),
+            "Power is far above its limit. The next issue rebuilds the budget line by line and adds a self-timed "
+            "stop of the preamp (DR24).\n"]
 
+
+def section_area(results, summary):
     area = summary["area"]
-    out.append("## Area\n")
-    out.append(f"The area is estimated, not drawn or run. The probe's devices add up to {number(area['width_um'])} um "
-               f"of width, and the test cells of the primitives take {AREA_PER_WIDTH_UM:g} um2 per um of width with "
-               f"their taps and local wiring. The two banks hold {number(2 * 63 * sizes.unit_cap)} fF, taken at "
-               f"{FINGER_CAP_FF_PER_UM2:g} fF/um2 of metal fingers. Guard rings, dummy fingers and routing are "
-               f"taken as {AREA_OVERHEAD:.2f} on top.\n")
-    out.append(table(["part", "area (um2)"],
-                     [["devices", number(area["devices_um2"])], ["capacitor arrays", number(area["capacitors_um2"])],
-                      ["with rings, dummies and routing", number(area["total_um2"])],
-                      ["to the 10000 um2 limit", margin(area["total_um2"], limits["area"]["max"])],
-                      ["to the 5000 um2 target", margin(area["total_um2"], AREA_TARGET_UM2)]]))
+    sizes = summary["sizes"]
+    limits = limits_table()
+    return ["## Area\n",
+            f"The area is estimated, not drawn. The probe's devices add up to {number(area['width_um'])} um of width, "
+            f"and the test cells of the primitives take {AREA_PER_WIDTH_UM:g} um2 per um of width with their taps "
+            f"and local wiring. The two banks hold {number(2 * FULL_CODE * sizes.unit_cap)} fF, taken at the "
+            f"{BANK_FF_PER_UM2:.4f} fF/um2 of the drawn array. Guard rings and routing are taken as "
+            f"{AREA_OVERHEAD:.2f} on top.\n",
+            table(["part", "area (um2)"],
+                  [["devices", number(area["devices_um2"])], ["capacitor arrays", number(area["capacitors_um2"])],
+                   ["with rings and routing", number(area["total_um2"])],
+                   ["to the 10000 um2 limit", margin(area["total_um2"], limits["area"]["max"])],
+                   ["to the 5000 um2 target", margin(area["total_um2"], AREA_TARGET_UM2)]])]
 
-    out.append("## Binding rows\n")
-    slow_name, slow_value = summary["worst_budget"]
+
+def section_binding(results, summary):
+    limits = limits_table()
+    slow_code, slow_value = summary["worst_budget"]
     noisy_name, noisy_value = summary["noisiest"]
-    power_name, power_value = extreme({name: found["total_uw"] for name, found in power.items()})
+    power_name, power_value = extreme({name: found["worse_uw"] for name, found in summary["power"].items()})
+    least_name, least_value = summary["least_range"]
+    step_name, step_value = summary["largest_step"]
+    rows = summary["corner"]
+    wrong = sum(row["wrong"] + row["repeated_wrong"] for row in rows.values())
     binding = [
-        ["decision", f"{limits['decision']['max']} ps", f"{number(slow_value)} ps at ss_cold, {slow_name}",
+        ["decision", f"{limits['decision']['max']} ps", f"{number(slow_value)} ps at ss_cold, {slow_code}",
          margin(slow_value, limits["decision"]["max"])],
+        ["decision_correct", "0", f"{int(wrong)} wrong of the 1 mV decisions at code zero", ""],
         ["noise", f"{limits['noise']['max']} uV", f"{number(noisy_value)} uV at {noisy_name}",
          margin(noisy_value, limits["noise"]["max"])],
         ["power", f"{limits['power']['max']} uW", f"{number(power_value)} uW at {power_name}",
          margin(power_value, limits["power"]["max"])],
-        ["trim_cover", "0 mV", f"{number(least_value - summary['cover_need_mv'])} mV for a five-sigma sample at "
-         f"{least_name}", margin(least_value, summary["cover_need_mv"], upper=False)],
-        ["residual", f"{limits['residual']['max']} mV", f"{number(step_value)} mV step at {step_name}, DNL not "
-         "estimated", margin(step_value, limits["residual"]["max"])],
-        ["area", f"{limits['area']['max']} um2", f"{number(summary['area']['total_um2'])} um2 estimated from device width",
+        ["trim_cover", "0 mV", f"{number(least_value - summary['cover_need_mv'])} mV for a {SIGMA_COVER}-sigma "
+         f"sample at {least_name}", margin(least_value, summary["cover_need_mv"], upper=False)],
+        ["residual", f"{limits['residual']['max']} mV", f"{number(step_value)} mV largest step ({step_name}), DNL "
+         "not estimated", margin(step_value, limits["residual"]["max"])],
+        ["area", f"{limits['area']['max']} um2", f"{number(summary['area']['total_um2'])} um2 estimated",
          margin(summary["area"]["total_um2"], limits["area"]["max"])],
     ]
-    out.append(table(["row", "limit", "estimate", "margin"], binding))
-    out.append("No 1 mV decision of the decision runs was wrong at any corner, "
-               "in either order or with the sign repeated, which is the decision_correct row's estimate. A row "
-               "with a negative margin is a risk carried into the schematic.\n")
+    return ["## Binding rows\n", table(["row", "limit", "estimate", "margin"], binding),
+            "A row with a negative margin is a risk carried into the schematic.\n"]
 
-    out.append("## Targets for later goals\n")
-    out.append(f"`katrim/sizing_result.toml` holds the chosen sizes, the design targets and, for each corner, goals "
-               f"that the probe meets: a decision time {GOAL_DECISION_SHARE:.1f} times the probe's, rounded up to "
-               f"10 ps, and {GOAL_RANGE_SHARE:.2f} of each trim range. Cutting the MSB switch of one bank halves "
-               "that bank's range, which the range goal fails at every corner (design review DR8). The latch-tail "
-               "fault is to be held by the decision goal (DR6), because the design target of 750 ps is not met. "
-               "The schematic's benches set these goals again from their own figures.\n")
-    out.append(table(["corner", "decision time at most (ps)", "range + at least (mV)", "range - at least (mV)"],
-                     [[name] + [number(value) for value in goals(rows[name]).values()] for name in corners]))
+
+def section_goals(results, summary):
+    rows = summary["corner"]
+    return ["## Targets for later goals\n",
+            f"`katrim/sizing_result.toml` holds the chosen sizes, the design targets and, for each corner, goals "
+            f"that the probe meets: a decision time {GOAL_DECISION_SHARE:.1f} times the probe's, rounded up to "
+            f"10 ps, and {GOAL_RANGE_SHARE:.2f} of each trim range. Cutting the MSB switch of one bank halves that "
+            "bank's range, which the range goal fails at every corner (DR8). The next issue sets the decision goal "
+            "again from one combined ss_cold deck with the power trades in place (DR26).\n",
+            table(["corner", "decision time at most (ps)", "range + at least (mV)", "range - at least (mV)"],
+                  [[name] + [number(value) for value in goals(rows[name]).values()] for name in rows])]
+
+
+SECTIONS = (section_opening, section_design, section_sizes, section_preamp, section_regeneration, section_offset,
+            section_noise, section_trim, section_placement, section_decision, section_memory, section_power,
+            section_area, section_binding, section_goals)
+
+
+def report(results, summary):
+    out = []
+    for section in SECTIONS:
+        out += section(results, summary)
     return "\n".join(out)
 
 
@@ -752,9 +882,8 @@ def device_width(netlist):
 def area_estimate(sizes):
     """Layout area in um2 from the probe's device width and the two banks' capacitance."""
     width = device_width(comparator.core(sizes, 0))
-    capacitance = 2 * (2 ** comparator.BITS - 1) * sizes.unit_cap
     devices = AREA_PER_WIDTH_UM * width
-    capacitors = capacitance / FINGER_CAP_FF_PER_UM2
+    capacitors = 2 * FULL_CODE * sizes.unit_cap / BANK_FF_PER_UM2
     return {"width_um": width, "devices_um2": devices, "capacitors_um2": capacitors,
             "total_um2": (devices + capacitors) * (1 + AREA_OVERHEAD)}
 
@@ -776,55 +905,54 @@ def load_result(path=RESULT):
     return comparator.Sizes(**{name: type(known[name])(value) for name, value in found.items()})
 
 
-def summary_corner_temperature(results, name):
-    return results["corners"][name]["temp"]
-
-
 def result_file(results, summary):
     rows = summary["corner"]
-    sizes = summary["sizes"]
-    least_name, least_value = summary["least_range"]
-    lines = ["# Written by katrim/sizing.py (make sizing) from the figures in doc/sizing_runs.json. Do not edit by hand.", ""]
-    lines.append(f'chosen = "{results["chosen"]}"')
-    lines.append(f"plates_float = {'true' if summary['plates_float'] else 'false'}")
-    lines.append("")
-    lines.append("[sizes]")
-    for field, value in sizes.as_table().items():
+    lines = ["# Written by katrim/sizing.py (make sizing) from the figures in doc/sizing_runs.json. Do not edit by hand.",
+             "", "[sizes]"]
+    for field, value in summary["sizes"].as_table().items():
         if isinstance(value, str):
             lines.append(f'{field} = "{value}"')
         elif isinstance(value, int):
             lines.append(f"{field} = {value}")
         else:
             lines.append(f"{field} = {value:.6g}")
-    lines.append("")
-    lines.append("[targets]")
-    lines.append(f"decision_ps = {DECISION_TARGET_PS:g}")
-    lines.append(f"noise_uv = {NOISE_TARGET_UV:g}")
-    lines.append(f"power_uw = {POWER_TARGET_UW:g}")
-    lines.append(f"area_um2 = {AREA_TARGET_UM2:g}")
-    lines.append(f"step_mv = {STEP_TARGET_MV:g}")
-    lines.append(f"dnl_steps = {DNL_TARGET_STEPS:g}")
-    lines.append(f"cover_need_mv = {summary['cover_need_mv']:.4g}")
-    lines.append("")
-    lines.append("[estimates]")
-    lines.append(f"decision_ss_cold_ps = {summary['worst_budget'][1]:.4g}")
-    lines.append(f"offset_sigma_mv = {summary['offset']['sigma_mv']:.4g}")
-    lines.append(f"least_range_mv = {least_value:.4g}")
-    lines.append(f"largest_step_mv = {summary['largest_step'][1]:.4g}")
-    lines.append(f"plate_drift_mv = {summary['drift_mv']:.4g}")
-    lines.append(f"area_um2 = {summary['area']['total_um2']:.4g}")
+    lines += ["", "[targets]", f"decision_ps = {DECISION_TARGET_PS:g}", f"noise_uv = {NOISE_TARGET_UV:g}",
+              f"power_uw = {POWER_TARGET_UW:g}", f"area_um2 = {AREA_TARGET_UM2:g}", f"step_mv = {STEP_TARGET_MV:g}",
+              f"dnl_steps = {DNL_TARGET_STEPS:g}", f"memory_mv = {MEMORY_TARGET_MV:g}",
+              f"cover_need_mv = {summary['cover_need_mv']:.4g}"]
+    lines += ["", "[estimates]", f"decision_ss_cold_ps = {summary['worst_budget'][1]:.4g}",
+              f"offset_sigma_ss_cold_mv = {summary['offset']['ss_cold']['sigma_mv']:.4g}",
+              f"least_range_mv = {summary['least_range'][1]:.4g}",
+              f"largest_step_mv = {summary['largest_step'][1]:.4g}",
+              f"memory_mv = {summary['worst_memory'][1]:.4g}",
+              f"power_ff_hot_uw = {summary['power']['ff_hot']['worse_uw']:.4g}",
+              f"area_um2 = {summary['area']['total_um2']:.4g}"]
     for name, row in rows.items():
-        lines.append("")
-        lines.append(f"[goals.{name}]")
-        for key, value in goals(row).items():
-            lines.append(f"{key} = {value:.4g}")
+        lines += ["", f"[goals.{name}]"] + [f"{key} = {value:.4g}" for key, value in goals(row).items()]
     for name, row in rows.items():
-        lines.append("")
-        lines.append(f"[corner.{name}]")
-        for key in ("decision_ps", "tau_ps", "gain", "node_ff", "noise_uv", "step_mv", "range_positive_mv",
-                    "range_negative_mv"):
-            lines.append(f"{key} = {row[key]:.4g}")
+        lines += ["", f"[corner.{name}]"]
+        lines += [f"{key} = {row[key]:.4g}" for key in ("decision_ps", "noise_uv", "memory_mv", "sensitivity_mv_per_ff",
+                                                        "step_positive_mv", "step_negative_mv", "range_positive_mv",
+                                                        "range_negative_mv")]
     return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m katrim.sizing", description="Sizing study of the comparator.")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+    parser.add_argument("--report-only", action="store_true", help="write the report from the committed figures")
+    options = parser.parse_args(arguments)
+
+    if options.report_only:
+        results = json.loads(RUNS.read_text())
+    else:
+        results = study(options.jobs)
+        RUNS.write_text(json.dumps(results, indent=1) + "\n")
+
+    summary = summarise(results)
+    REPORT.write_text(report(results, summary))
+    RESULT.write_text(result_file(results, summary))
+    print(f"wrote {REPORT.relative_to(ROOT)} and {RESULT.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

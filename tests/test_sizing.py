@@ -13,41 +13,30 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_clock_period_against_a_hand_value():
-    # 2 * 30 ps * ln(1.8 V / 10 mV) = 60 ps * 5.193 = 311.6 ps
+    # 2 * 30 ps * ln(1.8 V / 10 mV) = 60 ps * 5.193 = 311.6 ps, and 2 * 100 ps of other stages on top
     assert sizing.clock_period_ps(30.0, 1.8, 10.0) == pytest.approx(311.6, abs=0.1)
+    assert sizing.clock_period_ps(30.0, 1.8, 10.0, 100.0) == pytest.approx(511.6, abs=0.1)
 
 
-def test_clock_period_refuses_a_zero_difference():
+@pytest.mark.parametrize("arguments", [(30.0, 1.8, 0.0), (0.0, 1.8, 10.0), (30.0, 1.8, 10.0, -1.0)])
+def test_clock_period_refuses_bad_arguments(arguments):
     with pytest.raises(sizing.SizingError):
-        sizing.clock_period_ps(30.0, 1.8, 0.0)
+        sizing.clock_period_ps(*arguments)
 
 
 def test_noise_against_a_hand_value():
-    # 4 * 1.380649e-23 * 398.15 K * 1.25 / (9 * 24.4 fF) = 1.2530e-7 V^2, whose root is 354.0 uV
-    assert sizing.noise_uv(9.0, 24.4, 1.25, 125.0) == pytest.approx(354.0, abs=0.5)
+    # 4 * 1.380649e-23 * 398.15 K * 1.25 / (2000 uS * 200 ps) = 6.870e-8 V^2, whose root is 262.1 uV
+    assert sizing.noise_uv(2000.0, 200.0, 1.25, 125.0) == pytest.approx(262.1, abs=0.5)
 
 
-def test_noise_falls_with_the_square_root_of_gain():
-    assert sizing.noise_uv(36.0, 10.0, 1.0, 27.0) == pytest.approx(sizing.noise_uv(9.0, 10.0, 1.0, 27.0) / 2)
+def test_noise_falls_with_the_square_root_of_gm_and_time():
+    assert sizing.noise_uv(4000.0, 200.0, 1.0, 27.0) == pytest.approx(sizing.noise_uv(1000.0, 200.0, 1.0, 27.0) / 2)
+    assert sizing.noise_uv(1000.0, 800.0, 1.0, 27.0) == pytest.approx(sizing.noise_uv(1000.0, 200.0, 1.0, 27.0) / 2)
 
 
-def test_noise_refuses_a_missing_capacitance():
+def test_noise_refuses_a_missing_time():
     with pytest.raises(sizing.SizingError):
-        sizing.noise_uv(9.0, 0.0, 1.0, 27.0)
-
-
-def test_unit_for_step_inverts_the_effective_step():
-    unit = sizing.unit_for_step(0.1, 0.05, share=0.25)
-    plate = 0.05 + 0.25 * unit
-    assert unit * unit / (unit + plate) == pytest.approx(0.1, rel=1e-6)
-
-    # hand value with no plate wiring: Cu^2 / (Cu + 0.1) = 0.1 gives Cu = 0.1618 fF
-    assert sizing.unit_for_step(0.1, 0.1, share=0.0) == pytest.approx(0.1618, abs=1e-4)
-
-
-def test_unit_for_step_refuses_a_zero_step():
-    with pytest.raises(sizing.SizingError):
-        sizing.unit_for_step(0.0, 0.05)
+        sizing.noise_uv(2000.0, 0.0, 1.0, 27.0)
 
 
 @pytest.mark.parametrize("greatest, expected", [(True, ("ss_cold", 1144.0)), (False, ("ff_cold", 402.0))])
@@ -67,28 +56,86 @@ def test_extreme_refuses_empty_and_non_finite():
 
 @pytest.mark.parametrize("fall, rise", [(900.0, 1100.0), (1100.0, 900.0)])
 def test_decision_takes_the_slower_order(fall, rise):
-    figures = {"wrong": 0, "fall_later_ps": fall, "rise_later_ps": rise}
+    figures = {"wrong": 0, "fall_ps": fall, "rise_ps": rise}
     assert sizing.decision_ps(figures) == 1100.0
 
 
 def test_a_wrong_decision_has_no_time():
-    assert sizing.decision_ps({"wrong": 1, "rise_later_ps": 900.0}) == math.inf
+    assert sizing.decision_ps({"wrong": 1, "rise_ps": 900.0}) == math.inf
 
 
 def test_a_correct_decision_without_its_time_fails():
     with pytest.raises(sizing.SizingError):
-        sizing.decision_ps({"wrong": 0, "fall_later_ps": 900.0})
+        sizing.decision_ps({"wrong": 0, "fall_ps": 900.0})
 
 
-def test_choose_skips_a_wrong_candidate_in_both_orders():
-    rows = {"fast": {"decision_ss_cold_ps": 800.0, "wrong_ss_cold": 1},
-            "slow": {"decision_ss_cold_ps": 1100.0, "wrong_ss_cold": 0},
-            "slower": {"decision_ss_cold_ps": 1200.0, "wrong_ss_cold": 0}}
-    assert sizing.choose(rows) == "slow"
-    assert sizing.choose(dict(reversed(list(rows.items())))) == "slow"
+def test_referral_against_a_hand_value():
+    # the trip point moved to -1.95 mV with the gate 5 mV up and to +1.95 mV with it 5 mV down
+    assert sizing.referral(-1.95, 1.95, 0.005) == pytest.approx(-0.39)
+    assert sizing.referral(1.95, -1.95, 0.005) == pytest.approx(0.39)
+    for offset in (0.0, -0.005):
+        with pytest.raises(sizing.SizingError):
+            sizing.referral(-1.95, 1.95, offset)
 
-    with pytest.raises(sizing.SizingError):
-        sizing.choose({"fast": {"decision_ss_cold_ps": 800.0, "wrong_ss_cold": 2}})
+
+TRIPS = {0: 0.05, 1: 0.35, -1: -0.25, 15: 4.55, -15: -4.45, 16: 4.85, -16: -4.70, 31: 9.05, -31: -9.10,
+         32: 8.95, -32: -9.40, 63: 18.95, -63: -18.85}
+
+
+def test_steps_against_hand_values():
+    found = sizing.steps(TRIPS)
+    assert found["step_positive_mv"] == pytest.approx(0.30)
+    assert found["step_negative_mv"] == pytest.approx(0.30)
+    assert found["step_16_positive_mv"] == pytest.approx(0.30)
+    assert found["step_16_negative_mv"] == pytest.approx(0.25)
+    assert found["step_32_positive_mv"] == pytest.approx(-0.10)
+    assert found["step_32_negative_mv"] == pytest.approx(0.30)
+    assert found["range_positive_mv"] == pytest.approx(18.90)
+    assert found["range_negative_mv"] == pytest.approx(18.90)
+    assert found["mean_step_mv"] == pytest.approx(0.30)
+
+
+def test_steps_need_code_zero_and_both_full_codes():
+    for code in (0, 63, -63):
+        with pytest.raises(KeyError):
+            sizing.steps({key: value for key, value in TRIPS.items() if key != code})
+
+
+def test_worst_and_least_step_in_both_orders():
+    rows = {"ss_cold": {"step_positive_mv": 0.25, "step_32_positive_mv": -0.10},
+            "ff_hot": {"step_positive_mv": 0.55, "step_32_positive_mv": 0.60}}
+    for ordered in (rows, dict(reversed(list(rows.items())))):
+        assert sizing.worst_step(ordered) == ("ff_hot step 32 positive", 0.60)
+        assert sizing.least_step(ordered) == ("ss_cold step 32 positive", -0.10)
+
+
+def test_plate_move_compares_levels_two_cycles_apart():
+    # the levels alternate with the decisions by 12 mV, the first read is off by 20 mV after the start, and bit 0
+    # drifts by 1.5 mV over two cycles at most after it
+    levels = {0: (-70.0, -102.0, -91.0, -103.0, -92.5), 5: (8.0, -4.0, 8.5, -4.0, 8.0)}
+    pulse = {f"plate{bit}_{cycle + 1}_mv": value for bit, values in levels.items()
+             for cycle, value in enumerate(values)}
+    assert sizing.plate_move(pulse) == pytest.approx(1.5)
+
+
+def test_plate_move_fails_on_a_missing_cycle():
+    levels = {f"plate{bit}_{cycle}_mv": -5.0 for bit in comparator.PULSE_BITS
+              for cycle in range(1, comparator.PULSE_CYCLES)}
+    del levels["plate5_4_mv"]
+    with pytest.raises(KeyError):
+        sizing.plate_move(levels)
+
+
+def test_power_takes_the_worse_code_in_both_orders():
+    lines = {line: 10.0 for line in comparator.POWER_FIGURES}
+    for first, second, worse in ((0, 63, 0), (63, 0, 63)):
+        runs = {}
+        for name in sizing.POWER_CORNERS:
+            runs[f"power_{name}_code_{first}"] = {**lines, "vdd_plate_uw": 40.0}
+            runs[f"power_{name}_code_{second}"] = {**lines, "vdd_plate_uw": 20.0}
+        found = sizing.power_rows({"runs": runs})
+        assert found["ff_hot"]["worse_code"] == worse
+        assert found["ff_hot"]["worse_uw"] == pytest.approx(90.0)
 
 
 def test_parse_reads_figures():
@@ -128,12 +175,61 @@ def test_missing_kit_stops_a_run(tmp_path, monkeypatch):
 
 
 def test_probe_banks_weight_switch_fingers_with_the_bit():
-    text = comparator.core(comparator.Sizes(unit_cap=0.2, switch_width=0.42), code=5)
-    switch_five = next(line for line in text.splitlines() if line.startswith("xswitch_p5 "))
-    assert " w=13.44 " in switch_five and " nf=32 " in switch_five
-    assert "cunit_p5 dp plate_p5 6.4f" in text
-    assert "xswitch_p0 plate_p0 vdd_logic " in text and "xswitch_p1 plate_p1 vss " in text
-    assert "xswitch_n0 plate_n0 vss " in text
+    sizes = comparator.Sizes(unit_cap=0.2, switch_width=0.42, reset_share=0.125)
+    lines = comparator.core(sizes, code=5).splitlines()
+
+    def line(name):
+        return next(text for text in lines if text.startswith(f"{name} "))
+
+    # bit 5 resets through 4 of its 32 fingers and keeps the other 28 on its decode
+    assert " w=1.68 " in line("xswitch_p5_reset") and " nf=4 " in line("xswitch_p5_reset")
+    assert " w=11.76 " in line("xswitch_p5") and " nf=28 " in line("xswitch_p5")
+    assert "cunit_p5 drain_p plate_p5 6.4f" in lines
+    assert line("xswitch_p0_reset").startswith("xswitch_p0_reset plate_p0 plate_gate_p0 vss ")
+    assert line("xswitch_p2").startswith("xswitch_p2 plate_p2 vdd_logic vss ")
+    assert line("xswitch_p1").startswith("xswitch_p1 plate_p1 vss vss ")
+    assert line("xswitch_n2").startswith("xswitch_n2 plate_n2 vss vss ")
+
+    # a selected bit's reset gate is held on, a deselected bit's follows the pulse
+    assert line("xplate_nand_p0_na").split()[2] == "vss"
+    assert line("xplate_nand_p1_na").split()[2] == "vdd_plate"
+    assert all(line(f"xplate_nand_{side}{bit}_nb").split()[2] == "pulse_bar" for side in "pn" for bit in range(6))
+
+
+def test_banks_can_sit_on_dp_and_dn():
+    lines = comparator.core(comparator.Sizes(bank_node="output"), code=0).splitlines()
+    assert any(text.startswith("cunit_p0 dp plate_p0 ") for text in lines)
+    assert any(text.startswith("cunit_n0 dn plate_n0 ") for text in lines)
+    with pytest.raises(ValueError):
+        comparator.core(comparator.Sizes(bank_node="nokit"), code=0)
+
+
+CLOCK_NETS = {"clk", "clock_bar", "clock_buffered", "pulse_delayed", "pulse_bar"}
+
+
+def clock_loads(text):
+    """Every device whose gate is on a clock or pulse net, with its size."""
+    loads = []
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith("x") and len(fields) > 5 and (fields[2] in CLOCK_NETS or fields[2].startswith("pulse_chain")):
+            loads.append(" ".join(fields[2:3] + fields[5:]))
+    return sorted(loads)
+
+
+def test_clock_path_load_does_not_depend_on_the_code():
+    # DR22: the plate-reset fingers once hung on the first clock inverter, one a deselected bit, and moved the
+    # buffered clock edge by 13 ps between code zero and full code.
+    sizes = comparator.Sizes()
+    zero = clock_loads(comparator.core(sizes, 0))
+    assert zero
+    for code in (1, 21, 63, -63):
+        assert clock_loads(comparator.core(sizes, code)) == zero
+
+
+def test_pulse_chain_must_be_odd():
+    with pytest.raises(ValueError):
+        comparator.core(comparator.Sizes(pulse_stages=2), 0)
 
 
 @pytest.mark.slow
@@ -164,7 +260,7 @@ def test_device_gm_against_the_square_law(tmp_path):
     assert 0.6 < ratio < 1.0
 
 
-IDEAL_LATCH = """.subckt core inp inn clk outp outn dp dn xp xn clock_buffered vdd_clock vdd_preamp vdd_latch vdd_logic vdd_output vss
+IDEAL_LATCH = """.subckt core inp inn clk outp outn dp dn xp xn clock_buffered vdd_clock vdd_preamp vdd_latch vdd_logic vdd_plate vdd_output vss
 gcross_p xp vss xn vss 200u
 gcross_n xn vss xp vss 200u
 gself_p xp vss xp vss 50u
@@ -203,7 +299,7 @@ def test_committed_result_loads_as_probe_sizes():
     sizes = sizing.load_result()
     table = tomllib.loads(sizing.RESULT.read_text())
     assert sizes.unit_cap == pytest.approx(table["sizes"]["unit_cap"])
-    assert sizes.plate_reset in ("none", "one")
+    assert sizes.bank_node in ("drain", "output")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -219,17 +315,16 @@ def test_bad_result_files_fail(case, message):
 
 @pytest.mark.slow
 def test_committed_sizes_still_decide_at_tt(tmp_path):
-    # A short form of the study for CI: one decision run at tt on the committed sizes, which has to agree with
-    # the committed figure, so a change to the probe decks that the report does not follow is caught.
+    # A short form of the study for CI: the decision run at tt on the committed sizes, about the committed trip point,
+    # has to agree with the committed figure, so a change to the probe decks that the report does not follow is
+    # caught.
     sizes = sizing.load_result()
-    recorded = tomllib.loads(sizing.RESULT.read_text())["corner"]["tt"]["decision_ps"]
+    recorded = json.loads(sizing.RUNS.read_text())["runs"]["decision_tt_code_0"]
     corner = spice.corners()["tt"]
-    # Twelve bisection steps find the trip point to 40 uV, which moves a 1 mV decision by far less than the 2 %
-    # allowed, in three quarters of the time of the study's sixteen.
-    figures = spice.run(comparator.decision_deck(sizes, corner, steps=12), tmp_path, comparator.DECISION_FIGURES,
-                        comparator.DECISION_TIMES)
+    figures = spice.run(comparator.decision_deck(sizes, corner, 1e-3 * recorded["trip_mv"]), tmp_path,
+                        comparator.DECISION_FIGURES, comparator.DECISION_TIMES)
     assert figures["wrong"] == 0 and figures["repeated_wrong"] == 0
-    assert sizing.decision_ps(figures) == pytest.approx(recorded, rel=0.02)
+    assert sizing.decision_ps(figures) == pytest.approx(sizing.decision_ps(recorded), rel=0.02)
 
 
 def test_device_width_sums_kit_devices_only():
@@ -250,9 +345,10 @@ def test_area_estimate_against_a_hand_value():
     sizes = sizing.load_result()
     area = sizing.area_estimate(sizes)
 
-    # 126 units of unit_cap fF at 0.1 fF/um2, devices at 12 um2 per um, a third on top of both
-    capacitors = 126 * sizes.unit_cap / 0.1
+    # 126 units of unit_cap fF at the drawn array's 63 * 0.4211 fF in 581 um2, devices at 12 um2 per um, a third on
+    # top of both
+    capacitors = 126 * sizes.unit_cap * 581 / (63 * 0.4211)
     devices = 12 * area["width_um"]
     assert area["capacitors_um2"] == pytest.approx(capacitors)
     assert area["total_um2"] == pytest.approx((devices + capacitors) * 4 / 3)
-    assert 150 < area["width_um"] < 300
+    assert 150 < area["width_um"] < 400
