@@ -31,8 +31,10 @@ Findings of the plan review
        states.
      - ``tests/test_trim_unit.py`` holds the step of the four-state deck
        to Cu Cu/(Cu+Cp) and shows the series form's three off states
-       apart. The sizing runs unit_tt, unit_ff_hot and unit_ss_cold give
-       a step of 184 aF decoded against 85 aF in series at tt
+       apart. The first sizing study's runs unit_tt, unit_ff_hot and
+       unit_ss_cold (commit c3e7167) gave a step of 184 aF decoded against
+       85 aF in series at tt. The new study's unit runs give an effective
+       unit of 351 aF decoded against 206 aF in series at tt
        (``doc/sizing.md``). The trim bench's DNL and ranges at every
        corner are not built yet.
    * - DR2
@@ -43,12 +45,16 @@ Findings of the plan review
      - Budget ss_cold with clock buffer, SR latch, bank and wiring, scale
        pair and tail to hold C/I, and take the stacked cross-coupled pair
        if needed. The target is 750 ps after extraction.
-     - The sizing runs decision_ss_cold_code_0 and
-       decision_ss_cold_code_63 put the probe at 1407 and 1576 ps at
-       ss_cold with the clock buffer, the bank, 2 fF a node and 25 fF on
-       each output, and ``doc/sizing.md`` splits it by stage. The row is
-       a risk. The decision row at every corner on the extracted netlist
-       is not built yet.
+     - The first sizing study's runs decision_ss_cold_code_0 and
+       decision_ss_cold_code_63 (commit c3e7167) put the probe at 1407 and
+       1576 ps at ss_cold with the clock buffer, the bank, 2 fF a node and
+       25 fF on each output, and the row was a risk. The new study's
+       decision runs give 900 ps at code zero and 951 ps at codes 63 and
+       -63 at ss_cold. The slower is 5 % inside the 1000 ps limit and
+       27 % over the 750 ps target before extraction (CR22).
+       ``doc/sizing.md`` splits the decision at code zero by stage. The
+       decision row at every corner on the extracted netlist is not built
+       yet.
    * - DR3
      - Noise was budgeted from the wrong term. The input pair's channel
        noise integrated onto dp and dn, about 4kT gamma/(A C), gives 590
@@ -56,9 +62,13 @@ Findings of the plan review
      - high
      - Size C from noise, A C of at least 110 fF at 125 °C for the limit
        and about 220 fF for the 350 uV target.
-     - The sizing runs input, preamp and node at tt, ss_hot and ff_hot
-       give 135 to 179 uV from the gain of plain integration (A C of 458
-       fF at ff_hot), and ``test_noise_against_a_hand_value`` in
+     - The first sizing study's runs input, preamp and node at tt,
+       ss_hot and ff_hot (commit c3e7167) gave 135 to 179 uV from the gain
+       of plain integration (A C of 458 fF at ff_hot). The new study's
+       runs input_CORNER and preamp_CORNER give 139 to 258 uV for the
+       input pair at the five corners, and 154 to 286 uV with the stacked
+       pair's bound added. It takes the noise as 4kT gamma/(gm t) and
+       prints no A C. ``test_noise_against_a_hand_value`` in
        ``tests/test_sizing.py`` checks the formula. The noise row at
        every corner is not built yet.
    * - DR4
@@ -123,11 +133,14 @@ Findings of the plan review
      - medium
      - Both use the last code before the decision flips. The residual
        budget is one step plus DNL, so the step target is 0.6 mV.
-     - The sizing runs trip_CORNER_code_1, _63 and _-63 give a largest
-       first step of 0.58 mV at ff_hot and a mean step of 0.47 mV there
-       (``doc/sizing.md``). proof_calibration on five samples and unit
-       tests of the search on monotonic and non-monotonic synthetic
-       transfers are not built yet.
+     - The first sizing study's runs trip_CORNER_code_1, _63 and _-63
+       (commit c3e7167) gave a largest first step of 0.58 mV at ff_hot and
+       a mean step of 0.47 mV there. The new study's trip runs
+       trip_CORNER_code_K give a first step of 0.649 mV and a mean step of
+       0.582 mV at ff_hot. Its largest step, 0.687 mV from code 7 to 8 at
+       ff_hot, is above the 0.6 mV target (``doc/sizing.md``).
+       proof_calibration on five samples and unit tests of the search on
+       monotonic and non-monotonic synthetic transfers are not built yet.
    * - DR10
      - Device parameters are renumbered on the extracted netlist, and the
        metastability figure needs results from other benches.
@@ -192,9 +205,16 @@ each stays on ``signoff/pending`` until it is built with its covering test.
        plates float and the report says why. Otherwise each deselected
        plate is returned to vss while the clock is low through one of its
        bit's own switch fingers (DR12).
-     - The sizing study's fresh and settled trip points, and the trim
-       bench and calibration routine (doc/sizing.md, rows
-       katrim:bench:trim_transfer and katrim:step:calibration).
+     - The first sizing study (commit c3e7167) bisected no settled trip
+       point. Its plate run plate_ff_hot put the drift at about 10 mV at
+       full code, converted with its measured sensitivity, so the plates
+       were reset (DR12). The new study does not rerun the plate drift.
+       The plate reset is part of its design, and its pulse runs
+       pulse_CORNER show the plates of bits 0 and 5 repeating from cycle
+       to cycle, with the largest move over two cycles 0.62 mV at ss_cold
+       (doc/sizing.md). The trim bench and the calibration routine cover
+       the row as well (rows katrim:bench:trim_transfer and
+       katrim:step:calibration).
    * - R3
      - The trim bank cannot carry the planned dither. A 2:1 dither at 200
        mV full scale needs 400 mV, while 63 steps of 0.6 mV give 37.8 mV,
@@ -275,12 +295,18 @@ yet, and each stays on ``signoff/pending`` until it is.
        one of the bit's own 2^k fingers, gated by (trim[k] AND side) OR
        clock low, which falls before the tail turns on. The unit deck
        gains the reset state.
-     - The sizing study's plate run, which found the bank's off-state load
-       drifting by 3.6 fF over 2000 cycles at ff_hot, about 10 mV at full
-       code, so the plates are reset through one finger a bit. The study
-       converted the drift to millivolts with its measured sensitivity
-       and did not bisect a settled trip point, and its unit deck has no
-       reset state. The trim bench's DNL at every corner with the
+     - The first sizing study's plate run plate_ff_hot (commit c3e7167)
+       found the bank's off-state load drifting by 3.6 fF over 2000
+       cycles at ff_hot, about 10 mV at full code, so the plates were
+       reset through one finger a bit. That study converted the drift to
+       millivolts with its measured sensitivity and did not bisect a
+       settled trip point, and its unit deck had no reset state. The new
+       study does not rerun the plate drift. Its plates reset through an
+       eighth of each bit's fingers, and at least one, during a pulse
+       started by the clock's falling edge, and its pulse runs
+       pulse_CORNER show the plates of bits 0 and 5 repeating from cycle
+       to cycle. Its unit runs unit_CORNER give the four states and still
+       no reset state. The trim bench's DNL at every corner with the
        trim_dnl row (rows katrim:bench:trim_transfer and
        katrim:stretch:trim_dnl) is not built yet.
    * - DR13
@@ -340,14 +366,17 @@ yet, and each stays on ``signoff/pending`` until it is.
 Findings of the review of the sizing study
 ------------------------------------------
 
-The sizing study (``doc/sizing.md``) took the stacked cross-coupled pair,
-reversed the order of the two pfets in each half of the latch, added a
-plate reset, and set the bank's unit. A review of the changed plan was given
-the specification, the plan and a list of those changes with the study's
-first figures, and no code. It rebuilt the core in its own probe decks
-without the SR latch and ran six of them at tt, ss_cold and ff_hot. Its
-findings, with the figures it reported, are below. Each fix was then run in
-the study, whose figures in the last column come from the committed runs.
+The first sizing study (commit c3e7167) took the stacked cross-coupled
+pair, reversed the order of the two pfets in each half of the latch, added
+a plate reset, and set the bank's unit. A review of the changed plan was
+given the specification, the plan and a list of those changes with the
+study's first figures, and no code. It rebuilt the core in its own probe
+decks without the SR latch and ran six of them at tt, ss_cold and ff_hot.
+Its findings, with the figures it reported, are below. Each fix was then
+run in that study, whose figures in the last columns came from its
+committed runs (``git show fbeee24:doc/sizing.md``). The study has since
+been rebuilt on the revised topology (``doc/sizing.md``), and each row
+gives the new study's figure beside the first where the new study has one.
 
 .. list-table::
    :header-rows: 1
@@ -364,26 +393,37 @@ the study, whose figures in the last column come from the committed runs.
        the wrong band was at 2.4 mV at tt and 7.8 mV at ss_cold. The
        decision bench's other-sign order hides it.
      - high
-     - The probe confirmed it, with a constant +1 mV deciding alternately
-       high and low. The input drains and the loaded dp and dn did not
-       return to one level within the reset phase. The input drains now
-       have 1 um reset pfets and an equalizing pfet, and dp and dn an
-       equalizing pfet. Weaker input-drain resets were faster at ss_cold
-       but left up to 15 mV of memory there.
-     - The sizing runs memory_CORNER, which bisect the trip point with a
-       full-scale cycle of each sign before every trial, give at most
-       0.1 mV between the two, and the decision runs' repeated-sign copies
-       decide correctly at every corner. The decision bench is to repeat
-       the sign too (row katrim:bench:overdrive_recovery).
+     - The first sizing study's probe (commit c3e7167) confirmed it, with
+       a constant +1 mV deciding alternately high and low. The input
+       drains and the loaded dp and dn did not return to one level within
+       the reset phase. That probe gave the input drains 1 um reset pfets
+       and an equalizing pfet, and dp and dn an equalizing pfet. Weaker
+       input-drain resets were faster at ss_cold but left up to 15 mV of
+       memory there. The new study resets the input drains through an
+       nfet from the supply and adds an 8 um nfet equalizer beside the
+       4 um pfet one (DR21).
+     - The first sizing study's runs memory_CORNER, which bisected the
+       trip point with a full-scale cycle of each sign before every
+       trial, gave at most 0.1 mV between the two. The new study's runs
+       memory_CORNER_code_K give 0 mV at code zero at every corner and at
+       most 0.019 mV at full code at ss_cold and ff_hot, about the 19 uV
+       width at which its bisections end. In both studies the decision
+       runs' repeated-sign copies decide correctly at every corner. The
+       decision bench is to repeat the sign too (row
+       katrim:bench:overdrive_recovery).
    * - CR2
-     - The decision row fails on the study's own figures, and the 978 ps
-       that chose the candidate came from a bank of 0.15 fF units.
+     - The decision row fails on the first sizing study's own figures, and
+       the 978 ps that chose the candidate came from a bank of 0.15 fF
+       units.
      - high
-     - The final runs time the chosen bank and plate reset, 1407 ps at
-       code zero and 1576 ps at full code at ss_cold. The second
-       evaluation is stretched so that a decision slower than half a
-       period is still timed, and the report says so. The row stays a
-       risk.
+     - The first sizing study's final runs (commit c3e7167) timed the
+       chosen bank and plate reset at 1407 ps at code zero and 1576 ps at
+       full code at ss_cold. Its second evaluation was stretched so that a
+       decision slower than half a period was still timed, and its report
+       said so. The row stayed a risk. The new study's decision runs give
+       900 ps at code zero and 951 ps at codes 63 and -63 at ss_cold, with
+       the second evaluation two nanoseconds long. The slower is 5 % inside
+       the 1000 ps limit (CR22).
      - The decision row at every corner on the extracted netlist (rows
        comparator:spec:decision and katrim:bench:overdrive_recovery).
    * - CR3
@@ -391,21 +431,31 @@ the study, whose figures in the last column come from the committed runs.
        charge a cycle. Clock, logic and output lines take 225 uW, the
        preamp 251 uW, and the half-size candidate still drew 341 uW.
      - high
-     - No fix within this plan. The final runs give 517 uW at ff_cold and
-       583 uW at ff_hot, split by supply line in the report. Reaching the
-       limit needs a change of the plan or of the lock, which this study
-       cannot make, and the row stays a risk.
+     - No fix within this plan. The first sizing study's final runs
+       (commit c3e7167) gave 517 uW at ff_cold and 583 uW at ff_hot at
+       code +63. The new study's power runs power_CORNER_code_K give
+       744 uW at ff_cold and 842 uW at ff_hot at code zero, the worse
+       code, split by supply line in ``doc/sizing.md``. Reaching the limit
+       needs a change of the plan or of the lock, which the sizing study
+       cannot make, and the row stays a risk (DR24, CR21).
      - The power row at every corner (rows comparator:spec:power and
        katrim:bench:power).
    * - CR4
      - The first step exceeded the mean step at every corner, a DNL of +0.43
        to +0.69 at code 1, and the unit was set from a predicted step.
      - medium
-     - The unit is still set from the sensitivity at the steepest corner,
-       because the smallest range has only 24 % in hand. The report gives
-       the simulated first and mean steps at every corner and the ratio to
-       the prediction. With the final bank the first step at ss_cold is
-       negative, so the transfer is not monotonic there.
+     - The first sizing study (commit c3e7167) still set the unit from the
+       sensitivity at the steepest corner, because its smallest range had
+       only 24 % in hand. Its report gave the simulated first and mean
+       steps at every corner and the ratio to the prediction. With its
+       final bank the first step at ss_cold was negative, so the transfer
+       was not monotonic there. In the new study the first step at ss_cold
+       is 0.353 mV, and the steps at the carries at ss_cold and ff_hot are
+       positive. The first step still exceeds the mean step at every
+       corner, 0.501 against 0.441 mV at tt, and the unit runs put the
+       mean step at 0.798 to 0.869 of the prediction. The smallest range,
+       19.2 mV at ss_cold, has 2 % in hand over the coverage target
+       (CR25).
      - The trim bench's DNL at every corner (rows
        katrim:bench:trim_transfer and katrim:stretch:trim_dnl).
    * - CR5
@@ -413,9 +463,14 @@ the study, whose figures in the last column come from the committed runs.
        understates the noise, and trnoise at the input gates alone misses
        the stacked pair's own noise.
      - medium
-     - The study now carries the noise from the gain of plain integration,
-       gm times the integration time over C, 135 to 179 uV, and prints the
-       transient figure beside it as a lower bound.
+     - The first sizing study (commit c3e7167) carried the noise from the
+       gain of plain integration, gm times the integration time over C,
+       135 to 179 uV at tt, ss_hot and ff_hot, and printed the transient
+       figure beside it as a lower bound. The new study keeps the gain of
+       plain integration, which gives 139 to 258 uV for the input pair at
+       the five corners. It adds a bound of 66.3 to 124 uV on the stacked
+       pair's own noise referred to the input, carries 154 to 286 uV in
+       all, and prints no transient figure (CR27).
      - The noise bench, which is to place trnoise on the stacked pair as
        well (row katrim:bench:noise).
    * - CR6
@@ -438,12 +493,17 @@ the study, whose figures in the last column come from the committed runs.
        than one inverter, and one reset finger a bit puts its switching
        charge on plates that are not binary weighted.
      - medium
-     - The probe now drives the reset fingers from the first clock
-       inverter's output, standing in for a pass gate on each bit, so the
-       pin keeps one inverter input and the fingers open before the tail
-       turns on. Driving every finger instead started the reset phase half
-       a nanosecond late at ss_cold. The non-binary charge stays, and the
-       first step at ss_cold is negative.
+     - The first sizing study's probe (commit c3e7167) drove the reset
+       fingers from the first clock inverter's output, standing in for a
+       pass gate on each bit, so the pin kept one inverter input and the
+       fingers opened before the tail turned on. Driving every finger
+       instead started the reset phase half a nanosecond late at ss_cold.
+       The non-binary charge stayed, and the first step at ss_cold was
+       negative. The new study drives the fingers from a pulse started by
+       the clock's falling edge, through an eighth of each bit's fingers
+       and at least one, and its pulse runs put the bit-5 gate's fall 155
+       to 608 ps before the rising edge (DR23). Its first step at ss_cold
+       is 0.353 mV.
      - The trim bench's DNL (rows katrim:bench:trim_transfer and
        katrim:stretch:trim_dnl).
    * - CR9
@@ -451,9 +511,16 @@ the study, whose figures in the last column come from the committed runs.
        stacked gate moved the trip point about 0.9 mV at tt, which would
        take the offset sigma from 1.4 to about 1.7 mV.
      - medium
-     - The study keeps the input-pair Monte Carlo that the issue asks for
-       and reports the cover margin for it alone. The Monte Carlo bench
-       draws mismatch in the whole comparator.
+     - The first sizing study (commit c3e7167) kept the input-pair Monte
+       Carlo that the issue asks for, whose run offset_tt_mm gave the
+       1.4 mV sigma, and reported the cover margin for it alone. The new
+       study's offset runs offset_CORNER draw both pairs, with the stacked
+       pair referred to the input by the runs raised_CORNER and
+       lowered_CORNER, and give a whole sigma of 3.9 mV at tt and 3.97 mV
+       at ss_cold. Its direct runs direct_CORNER_seed_K of 40 whole
+       comparators give 4.11 and 4.2 mV, and the coverage target takes the
+       larger (DR20, CR25). The Monte Carlo bench draws mismatch in the
+       whole comparator.
      - trim_cover at tt, ss_cold and ff_hot (rows
        comparator:spec:trim_cover and katrim:bench:monte_carlo).
    * - CR10
@@ -468,7 +535,8 @@ the study, whose figures in the last column come from the committed runs.
      - Kickback was not simulated. Each input device has about 135 fF of
        gate, and the input drains finish about 1.8 V apart.
      - medium
-     - No change in the study, which ran no kickback deck.
+     - No change in the first sizing study (commit c3e7167), which ran no
+       kickback deck. The new study runs none either (CR28).
      - The kickback bench and row (rows katrim:bench:kickback and
        katrim:stretch:kickback).
 
@@ -497,15 +565,21 @@ columns come from ``make checks`` on the folded array.
      - covered by
    * - CR12
      - The open plate carries 0.75 to 0.78 fF a unit against the 0.50 fF the
-       sizing assumed, so the load step is 0.152 fF against 0.192 fF.
-       Scaling the smallest range of the sizing (8.83 mV at ss_cold) by
-       that ratio gives 6.99 mV against a need of 7.13 mV.
+       first sizing study (commit c3e7167) assumed, so the load step is
+       0.152 fF against 0.192 fF. Scaling that study's smallest range
+       (8.83 mV at ss_cold) by that ratio gives 6.99 mV against a need of
+       7.13 mV.
      - high
      - Not fixed on this landing. The folded array carries 0.75 to 0.83 fF
        a unit. The comparator's pre-layout netlist places the extracted
        array, so its trim bench sees the drawn load. If the range falls
        short there, the unit grows (finger length 0.79 um gives about
-       0.45 fF) or the plate wiring shrinks.
+       0.45 fF) or the plate wiring shrinks. The new sizing study does not
+       print the plate's whole capacitance. It takes a 0.75 fF unit with
+       0.45 fF of plate wiring, as the drawn array extracts it, and its
+       unit runs give an effective unit of 344 to 360 aF. Its smallest
+       range is 19.2 mV at ss_cold against a coverage target of 18.9 mV
+       (CR25).
      - trim_cover and the trim bench at ss_cold on the pre-layout netlist
        (rows comparator:spec:trim_cover, katrim:bench:trim_transfer and
        katrim:block:comparator_schematic).
@@ -524,12 +598,15 @@ columns come from ``make checks`` on the folded array.
    * - CR14
      - The array in one row, 75 um long, carried 4.77 fF from the top plate
        to vss, mostly from the open edge of its spine, against 2 fF of
-       wiring on dp in the sizing probe. About 40 ps a fF at ss_cold.
+       wiring on dp in the first sizing study's probe (commit c3e7167).
+       About 40 ps a fF at ss_cold.
      - high
      - The runs are folded into two rows about one spine, the MSB below and
        the other bits above. The top plate's load besides its plates fell
        to 2.20 fF and the area from 670 to 581 um2. The bank DNL check
-       reports that load. The decision row is re-run on the comparator.
+       reports that load. The new sizing study puts 2.2 fF on each bank's
+       top plate, on the input drains, besides the 2 fF of wiring on every
+       inner node. The decision row is re-run on the comparator.
      - ``make checks`` (bank DNL report), and the decision bench at ss_cold
        (rows comparator:spec:decision and
        katrim:block:comparator_schematic).
@@ -540,7 +617,8 @@ columns come from ``make checks`` on the folded array.
        sources land on the tap ring, so a cut of the MSB switch from vss
        must be placed where the substrate does not join it again.
      - medium
-     - The checks are to run on the extracted comparator from dp and dn,
+     - The checks are to run on the extracted comparator from the nodes
+       that carry the banks, now the input drains (DR17),
        with the two banks held equal, and the plate-lift fault beside the
        switch cut.
      - Rows katrim:block:comparator_layout and
@@ -587,8 +665,293 @@ columns come from ``make checks`` on the folded array.
      - Not covered yet (row katrim:block:comparator_layout).
    * - CR20
      - The plan still says common-centroid order and one switch device a
-       bit, and the sizing still takes 0.14 fF of plate wiring.
+       bit, and the first sizing study (commit c3e7167) took 0.14 fF of
+       plate wiring.
      - low
      - The plan is the shared document, which the project does not edit.
-       Its departures are recorded here and in ``doc/primitives.rst``.
+       Its departures are recorded here and in ``doc/primitives.rst``. The
+       new sizing study takes 0.45 fF of plate wiring a unit, as the drawn
+       array extracts it.
      - This table.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+Probe runs on copies of the project's first sizing study changed the plan
+one stage at a time, and the shared design review records what they found
+as DR17 to DR22. One reviewer, given the statement of work and the revised
+plan, found DR23 to DR27 by hand calculation. The sizing study was then
+rebuilt on the revised topology (``doc/sizing.md``), and the figures in the
+last columns come from its committed runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - DR17
+     - The bank's off-state load on dp and dn, which gate the latch tails,
+       delayed the latch output at ss_cold to 871 ps from the buffered
+       clock against 485 ps with the bank on the input drains, and spread
+       the trim sensitivity by 3.3 between ss_cold and ff_hot.
+     - high
+     - The banks sit on the input pair's drains, as in the reference
+       thesis. This departs from the statement of work's preamp outputs.
+     - The placement runs of the sizing study: 900 ps at ss_cold at code
+       zero with the banks on the drains against 1418 ps on dp and dn, and
+       a sensitivity spread of 1.98 against 3.06. The schematic takes the
+       drain placement (row katrim:block:comparator_schematic).
+   * - DR18
+     - The first sizing read each bisection trial 50 ps before the end of
+       a one-cycle evaluation, before the latch had resolved at ss_cold,
+       and put the trip point at code zero at +0.111 mV.
+     - high
+     - ``katrim.probes.comparator.bisection`` reads a trial only after a
+       6 ns evaluation and only once the latch outputs are more than half
+       the supply apart, and stops the run with exit code 3 otherwise. A
+       trip point at either end of the search stops it as well. Each
+       trial is two cycles, the first at the same input, because the
+       input drains' nfet reset does not settle in one reset phase.
+     - ``tests/test_probe_decks.py`` runs the bisection on behavioural
+       latches that resolve, never resolve, resolve only after the read
+       and trip outside the search. Every trip point of the study comes
+       from it. The benches' bisection is not built yet (rows
+       katrim:bench:overdrive_recovery, katrim:bench:offset and
+       katrim:bench:trim_transfer).
+   * - DR19
+     - The decision time was taken from fixed outputs, right only while
+       the falling output switches first. A NOR latch read 1303 ps against
+       a true 1434 ps.
+     - high
+     - ``katrim.probes.comparator.later_crossing`` measures both outputs'
+       crossings after the clock edge and takes the later, whichever it
+       is. A missing crossing fails the run.
+     - ``tests/test_probe_decks.py`` holds it on synthetic outputs with
+       the rising output last, the falling output last, both port orders,
+       a missing crossing and a crossing before the edge. The decision
+       runs report the two outputs 25.8 ps apart at ss_cold.
+   * - DR20
+     - The offset run drew mismatch in the input pair alone, with its
+       drains 0.3 V below the supply, and left out the stacked pair.
+     - high
+     - ``katrim.probes.offset.preamp_offsets`` draws both pairs in one run
+       of 200 samples with seed 1, the input drains at the level the bias
+       run finds, each sweep 10 Pelgrom sigmas wide. The stacked pair's
+       referral to the input comes from two trip runs with its gate 5 mV
+       above and below dn, and a direct transient Monte Carlo of 40 whole
+       comparators at tt and ss_cold checks the result. The referral came
+       out at 0.40 to 0.42, not the plan's 0.1 to 0.15, so the stacked pair
+       grew from 2/0.15 to 6/0.15 um, which brought the whole preamp's
+       sigma at ss_cold from about 12 mV to 3.97 mV.
+     - ``tests/test_offset.py`` (a missing or garbled sample fails, the
+       same run without the stacked pair's mismatch gives a smaller sigma,
+       a hand value of the combination in both signs). The direct runs
+       agree with the two-pair runs within 6 %, inside their 11 % of
+       statistical error. The Monte Carlo benches are not built yet (row
+       katrim:bench:monte_carlo).
+   * - DR21
+     - The first sizing left 0.097 mV between the trip points after
+       full-scale decisions of either sign at ss_hot, and stronger clock
+       drives raised it to 0.276 mV.
+     - high
+     - Equalizers join the input drains and dp to dn during reset. The
+       study added an nfet equalizer on the input drains, 1 um latch reset
+       nfets and a second inverter before each output's pull-down, each
+       after a probe run that left 0.11 to 0.2 mV of memory without it.
+     - The memory runs: at most 0.02 mV at every corner at code zero and
+       at full code at ss_cold and ff_hot, and no wrong decision in either
+       order or with the sign repeated. The decision bench's wrong count
+       is not built yet (row katrim:bench:overdrive_recovery).
+   * - DR22
+     - Plate-reset fingers on the first clock inverter loaded it by the
+       number of deselected bits, and the buffered clock edge moved from
+       139.5 ps at code zero to 126.6 ps at full code.
+     - medium
+     - The pulse chain and all twelve plate-reset NANDs hang on the first
+       clock inverter's output at every code, and the code only sets the
+       NANDs' other input.
+     - ``tests/test_sizing.py`` holds every device gated by a clock or
+       pulse net equal at codes 0, 1, 21, 63 and -63, which the first
+       sizing's probe fails. The decision runs at ss_cold put the buffered
+       edge within 0.10 ps at codes 0, 63 and -63.
+   * - DR23
+     - A plate-reset finger that opens as the evaluation starts leaves its
+       charge on a floating plate once a deselected bit, so the step from
+       31 to 32 loses four kicks and turns negative at ss_cold.
+     - high
+     - The fingers take a pulse started by the clock's falling edge from
+       an odd inverter chain, and their gates fall 155 to 608 ps before
+       the rising edge, while the drain resets and equalizers are still
+       on. A probe run with a 0.5 um chain, whose gates fell into the
+       evaluation at the slow corners, gave a step of -0.96 mV from 15 to
+       16 at ss_cold.
+     - The pulse runs, and the trip runs at ss_cold and ff_hot, where the
+       steps from 7 to 8, 15 to 16, 31 to 32, 47 to 48 and 55 to 56 of
+       both signs are positive. The trim bench's goal on them is not built
+       yet (row katrim:bench:trim_transfer).
+   * - DR24
+     - The fastest combination drew about 470 uW at ff_hot, and the
+       coverage target leaves 10 to 35 uW for the tail gate, resets,
+       buffer and latch.
+     - high
+     - Not fixed on this landing. The next issue rebuilds the budget line
+       by line and adds a self-timed stop of the preamp.
+     - The power runs: 842 uW at ff_hot at code zero, split by supply
+       line in ``doc/sizing.md`` (row comparator:spec:power).
+   * - DR25
+     - Twelve plate-reset drives toggle at code zero against six at full
+       code, so code zero can draw 8 to 41 uW more.
+     - medium
+     - The power runs take the worse of code zero and full code, as the
+       revised lock does.
+     - ``tests/test_sizing.py`` picks the worse code with unequal values
+       in both orders. The power runs give 842 uW at code zero against
+       808 uW at full code at ff_hot. The power bench is not built yet
+       (row katrim:bench:power).
+   * - DR26
+     - 715 ps was the fastest combination before extraction, not one deck,
+       and the power trades add 75 to 165 ps, so a latch-tail goal at the
+       750 ps target would fail the design without the fault.
+     - medium
+     - Not fixed on this landing. The next issue runs one ss_cold deck
+       with the chosen trades and sets the goals from it.
+     - Rows katrim:fault:latch_tail_shrunk and comparator:spec:decision.
+   * - DR27
+     - The stacked pair regenerates before the latch does, so the period
+       formula with the latch's tau alone and the slope of the whole
+       overdrive sweep describe different pairs.
+     - medium
+     - The study computes C/gm of both pairs at held metastable points
+       and a period for each with the other stages' measured delays.
+     - The regeneration table of ``doc/sizing.md`` and the period's hand
+       value in ``tests/test_sizing.py``. At ss_cold the latch's tau is
+       825 ps and the stacked pair's 17.6 ps. The tau bench's fit over the
+       smallest overdrives is not built yet (row
+       katrim:bench:decision_vs_overdrive).
+
+Findings of the review of the revised topology
+----------------------------------------------
+
+The sizing study departed from the revised plan in the equalizer on the
+input drains, the output stage's pull-down, the plate-reset drive, the
+stacked pair's size and the bisection's trial. One reviewer was given the
+specification, the plan, its review and a list of those changes with the
+study's figures, and no code. It rebuilt the clock buffer and pulse chain
+and the core without banks or output stage in its own decks, ran them at
+the five corners and at two points off the specified ones, and worked the
+rest by hand. Its figures below are from its own decks, whose unstated
+sizes it assumed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - CR21
+     - Power is 842 uW at ff_hot against the 300 uW limit. The plate reset
+       alone takes 171 uW, about 87 fF switched a cycle, most of it
+       wiring.
+     - high
+     - Not fixed on this landing. The next issue takes it up, with the
+       reviewer's proposal of one shared pulse line a bank for bits 1 to
+       5, since a selected bit's plate is held by its other fingers.
+     - Row comparator:spec:power.
+   * - CR22
+     - The decision at ss_cold is 951 ps at full code before extraction,
+       49 ps under the limit, where about 1.2 fF on dp and dn uses up the
+       margin. The reviewer's core took 716 ps to the latch outputs with
+       the 6/0.15 um stacked pair against 623 ps with 2/0.15 um.
+     - high
+     - Not fixed on this landing. The next issue's combined ss_cold deck
+       and the decision row on the extracted netlist judge it, and a
+       4/0.15 um stacked pair is to be weighed against the coverage.
+     - Rows comparator:spec:decision and katrim:block:comparator_layout.
+   * - CR23
+     - The bit-5 reset gate falls 155 ps before the rising edge at
+       ss_cold. A slowdown of 13 to 18 % in the chain, such as extracted
+       wiring on it and on the gate lines, puts the finger's opening at
+       the edge, where DR23 returns.
+     - medium
+     - No change in the study. The margin is reported at every corner,
+       and the layout must re-run it with extracted wiring.
+     - The pulse runs of ``doc/sizing.md`` and row
+       katrim:block:comparator_layout.
+   * - CR24
+     - Only the carries from 15 to 16 and 31 to 32 were reported. The
+       count of deselected reset fingers also jumps at 3 to 4, 7 to 8, 47
+       to 48 and 55 to 56, where the step is smaller.
+     - medium
+     - The trip runs at ss_cold and ff_hot now include the carries from
+       7 to 8, 47 to 48 and 55 to 56 of both signs. The trim bench runs
+       all 126 steps.
+     - The carry table of ``doc/sizing.md`` and row
+       katrim:bench:trim_transfer.
+   * - CR25
+     - The coverage margin used the two-pair sigma only. The direct runs'
+       4.2 mV makes the target 18.9 mV against a 19.2 mV range, inside the
+       11 % statistical error of 40 samples, with the layout's systematic
+       offset still to come.
+     - medium
+     - The coverage target now takes the larger sigma of the two methods.
+       The unit was not raised, since the largest step at ff_hot already
+       exceeds the 0.6 mV target. The next issue weighs the plan's 0.75 mV
+       allowance against the residual budget.
+     - The trim section of ``doc/sizing.md`` and rows
+       comparator:spec:trim_cover and katrim:bench:monte_carlo.
+   * - CR26
+     - The reviewer's core gave a referral of -0.38 for 6/0.15 um and
+       -0.58 for 2/0.15 um, and a hand estimate of about 0.4, so the
+       plan's 0.1 to 0.15 is wrong and the referral depends on the size.
+     - low
+     - The plan is the shared document and is not edited here. The
+       report gives the referral at each corner for the chosen size.
+     - The offset section of ``doc/sizing.md``.
+   * - CR27
+     - With the measured referral the stacked pair's noise is about four
+       times the plan's share, about 210 uV at 125 °C by the reviewer's
+       estimate, and trnoise on the input pair alone would not see it.
+     - medium
+     - The study bounds it at 66 to 124 uV and adds it to the input
+       pair's. The noise bench must place trnoise on the stacked pair as
+       well (CR5).
+     - The noise section of ``doc/sizing.md`` and row katrim:bench:noise.
+   * - CR28
+     - Kickback behind 1 kOhm reached 25 mV at tt and 32 mV at ff_cold in
+       the reviewer's core for 1 mV after full scale, against the 5 mV
+       stretch row, mostly through the input pair's gate-drain overlap.
+     - low
+     - No change. The study ran no kickback deck. The row is stretch and
+       is to be printed unmet where it misses. A self-timed stop limits
+       the drain swing and is to be measured for kickback.
+     - Rows katrim:bench:kickback and katrim:stretch:kickback.
+   * - CR29
+     - With a tau near 37 ps at ss_cold, p_err is about 1e-3 at a 951 ps
+       decision, far above 1e-9.
+     - low
+     - No change. The plan already expects the stretch row to miss at
+       ss_cold.
+     - Row katrim:stretch:metastability.
+   * - CR30
+     - The benches' bisection is not bound to two cycles a trial, and on
+       silicon the first decision after the clock starts can be off by up
+       to about 2.5 mV, which the memory figure does not cover.
+     - medium
+     - The probe's bisection, which the benches are to take, runs two
+       cycles a trial. The bench rows and the datasheet row now say so.
+     - Rows katrim:bench:offset, katrim:bench:trim_transfer,
+       katrim:step:calibration and katrim:view:datasheet.
+   * - CR31
+     - No failure found in the output stage. Each latch output now drives
+       one inverter input whatever the held state, and the losing latch
+       output rose at most 0.36 V at 1 mV. The stage costs about 30 ps.
+     - low
+     - No change.
+     - The decision runs' stage table in ``doc/sizing.md``.
