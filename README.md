@@ -2,7 +2,7 @@
 
 Katrim is a trimmable clocked comparator for the front end of a dithered, oversampled 1-bit ADC, and the Python library of analog layout primitives that the comparator is built from. It is drawn on SKY130 with only the nfet_01v8 and pfet_01v8 devices and runs from a 1.8 V supply. Every transistor is placed by one of the project's own generators, which call Magic's sky130 device generators and draw their own wiring. No kit cell or macro is copied.
 
-The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`) has settled the sizes that the comparator's schematic will take, and its report is `doc/sizing.md`. The comparator itself and its benches are still open and are listed in `signoff/pending`.
+The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`) has settled the revised topology and the sizes that the comparator's schematic will take, and its report is `doc/sizing.md`. It meets the decision limit at ss_cold, the memory and monotonic-step targets and the coverage target on the probe comparator, and leaves power far above its limit for the next issue. The comparator itself and its benches are still open and are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -15,7 +15,7 @@ On a fresh machine two commands do all the set-up.
 
 `make` also runs `make checks`: the guard-ring rule on every test cell, and the capacitor ratio and bank DNL checks on the extracted capacitor arrays, which LVS cannot judge because it does not see metal fingers. Each ends with a PASS or FAIL line per cell and fails the make on a FAIL.
 
-`make sizing` reruns the sizing study. It is not part of `make`, because it takes about eight minutes on eight cores (`make sizing JOBS=8`) and rewrites the committed `doc/sizing.md`, `doc/sizing_runs.json` and `katrim/sizing_result.toml`. Its tests run with `make test`.
+`make sizing` reruns the sizing study. It is not part of `make`, because it takes about 18 minutes on eight cores (`make sizing JOBS=8`) and rewrites the committed `doc/sizing.md`, `doc/sizing_runs.json` and `katrim/sizing_result.toml`. `python -m katrim.sizing --report-only` writes the report and the result again from the committed figures. Its tests run with `make test`.
 
 `make` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` is signed off. While items of the specification are still on the pending list, the verdict is `SIGNOFF OPEN`.
 
@@ -47,7 +47,7 @@ On a fresh machine two commands do all the set-up.
 
 ## Verification
 
-The times below were taken on an 8-core machine, with the build limited to two workers as on a 2-core CI machine. Design review DR7 and DR14 ask for them at each landing. `make test` runs the tests as two pytest processes, one for the sizing study's tests (`test_sizing.py`, `test_offset.py` and `test_trim_unit.py`, which run the input pair's Monte Carlo at three sizes, the trim unit and plate decks, the tau method on a latch of known tau and one decision run on the committed sizes) and one for the rest, so that it stays within the five minutes that the budget gives to build and pytest. The sizing group is the longer one.
+The times below were taken on an 8-core machine, with the build limited to two workers as on a 2-core CI machine. Design review DR7 and DR14 ask for them at each landing. `make test` runs the tests as two pytest processes, one for the sizing study's tests (`test_sizing.py`, `test_offset.py` and `test_trim_unit.py`, which run the input pair's Monte Carlo at three sizes, short runs of the whole preamp's offset and of the direct Monte Carlo, the trim unit and plate decks, the tau method on a latch of known tau and one decision run on the committed sizes) and one for the rest, so that it stays within the five minutes that the budget gives to build and pytest. The sizing group is the longer one.
 
 | step | time |
 |---|---|
