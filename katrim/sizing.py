@@ -43,6 +43,7 @@ UNIT_CORNERS = ("tt", "ff_hot", "ss_cold")
 POWER_CORNERS = ("ff_hot", "ff_cold")
 FULL_CODE = 2 ** comparator.BITS - 1
 EVERY_CORNER_CODES = (1, -1, FULL_CODE, -FULL_CODE)
+DECISION_CODES = (0, FULL_CODE, -FULL_CODE)
 CARRY_STEPS = ((7, 8), (15, 16), (31, 32), (47, 48), (55, 56))
 TRIM_CODES = (1, -1, FULL_CODE, -FULL_CODE) + tuple(sign * code for pair in CARRY_STEPS for code in pair
                                                       for sign in (1, -1))
@@ -234,8 +235,9 @@ def first_tasks(corners):
         for code in TRIM_CODES if name in TRIM_CORNERS else EVERY_CORNER_CODES:
             tasks.append((f"trip_{name}_code_{code}", run_trip, (SIZES, corner, code)))
     ss_cold = corners["ss_cold"]
-    for code in (FULL_CODE, -FULL_CODE):
-        tasks.append((f"decision_ss_cold_code_{code}", run_decision, (SIZES, ss_cold, code)))
+    for name, corner in corners.items():
+        for code in (FULL_CODE, -FULL_CODE):
+            tasks.append((f"decision_{name}_code_{code}", run_decision, (SIZES, corner, code)))
     for name in TRIM_CORNERS:
         tasks.append((f"memory_{name}_code_{FULL_CODE}", run_memory, (SIZES, corners[name], FULL_CODE)))
     for name in POWER_CORNERS:
@@ -288,9 +290,12 @@ def corner_rows(results):
         trips = {0: decision["trip_mv"]}
         trips.update({int(key.rsplit("_", 1)[1]): found["trip_mv"] for key, found in runs.items()
                       if key.startswith(f"trip_{name}_code_")})
+        codes = {code: runs[f"decision_{name}_code_{code}"] for code in DECISION_CODES}
         row = {
-            "decision_ps": decision_ps(decision), "wrong": decision["wrong"],
-            "repeated_wrong": decision["repeated_wrong"], "trip_mv": decision["trip_mv"],
+            "decision_ps": decision_ps(decision), "wrong": sum(found["wrong"] for found in codes.values()),
+            "repeated_wrong": sum(found["repeated_wrong"] for found in codes.values()), "trip_mv": decision["trip_mv"],
+            "worst_decision_ps": max(decision_ps(found) for found in codes.values()),
+            **{f"decision_code_{code}_ps": decision_ps(found) for code, found in codes.items()},
             "memory_mv": runs[f"memory_{name}_code_0"]["memory_mv"],
             "sensitivity_mv_per_ff": (runs[f"extra_{name}"]["trip_mv"] - decision["trip_mv"]) / EXTRA_CAP_FF,
             "referral": referral(runs[f"raised_{name}"]["trip_mv"], runs[f"lowered_{name}"]["trip_mv"]),
@@ -365,8 +370,7 @@ def summarise(results):
                            "direct runs": offsets["direct_ss_cold"]["sigma_mv"]})
     need = SIGMA_COVER * cover_sigma[1] + systematic
     budget = {"code_0": rows["ss_cold"]["decision_ps"]}
-    budget.update({f"code_{code}": decision_ps(runs[f"decision_ss_cold_code_{code}"])
-                   for code in (FULL_CODE, -FULL_CODE)})
+    budget.update({f"code_{code}": rows["ss_cold"][f"decision_code_{code}_ps"] for code in (FULL_CODE, -FULL_CODE)})
     edges = {code: runs[name]["buffered_ps"] for code, name in
              ((0, "decision_ss_cold_code_0"), (FULL_CODE, f"decision_ss_cold_code_{FULL_CODE}"),
               (-FULL_CODE, f"decision_ss_cold_code_{-FULL_CODE}"))}
@@ -390,7 +394,7 @@ def summarise(results):
         "least_range": extreme({name: min(row["range_positive_mv"], row["range_negative_mv"])
                                 for name, row in rows.items()}, greatest=False),
         "largest_step": worst_step(trim_rows), "least_step": least_step(trim_rows),
-        "slowest": extreme({name: row["decision_ps"] for name, row in rows.items()}),
+        "slowest": extreme({name: row["worst_decision_ps"] for name, row in rows.items()}),
         "noisiest": extreme({name: rows[name]["noise_uv"] for name in HOT_CORNERS}),
         "budget": budget, "worst_budget": extreme(budget), "edges": edges,
         "edge_move_ps": max(edges.values()) - min(edges.values()),
@@ -718,8 +722,8 @@ def section_decision(results, summary):
         previous = time
     edges = summary["edges"]
     return ["## Decision time at ss_cold\n",
-            "The decision runs (`decision_CORNER_code_0`, `decision_ss_cold_code_63` and "
-            "`decision_ss_cold_code_-63`) bisect the trip point at the code, then apply full scale of one sign and "
+            "The decision runs (`decision_CORNER_code_K`, at codes 0, 63 and -63 at every corner) bisect the trip "
+            "point at the code, then apply full scale of one sign and "
             "1 mV of the other about it, in both orders, with the second evaluation two nanoseconds long. The "
             "decision time runs from the clock edge at 50 % to the later of the two outputs at 50 %, whichever "
             "switches last. The stages below are from the order that ends with the n side winning, at code zero.\n",
@@ -730,7 +734,12 @@ def section_decision(results, summary):
                     margin(value, DECISION_TARGET_PS), f"{edges[int(code.replace('code_', ''))]:.2f}"]
                    for code, value in summary["budget"].items()]),
             f"The buffered clock edge moves by {summary['edge_move_ps']:.2f} ps between the codes, because the "
-            "plate-reset pulse and its gates load the clock path by the same amount at every code (DR22).\n"]
+            "plate-reset pulse and its gates load the clock path by the same amount at every code (DR22). The "
+            "decision runs at the other corners (`decision_CORNER_code_K`) give the times below.\n",
+            table(["corner", "code 0 (ps)", "code 63 (ps)", "code -63 (ps)", "wrong, other sign"],
+                  [[name, number(row["decision_code_0_ps"]), number(row[f"decision_code_{FULL_CODE}_ps"]),
+                    number(row[f"decision_code_{-FULL_CODE}_ps"]), int(row["wrong"])]
+                   for name, row in summary["corner"].items()])]
 
 
 def section_memory(results, summary):
@@ -741,8 +750,8 @@ def section_memory(results, summary):
             "The memory runs (`memory_CORNER_code_K`) bisect the trip point with the first cycle of each trial at "
             "full scale of one sign and the second at the trial's input. The memory is the trip point after "
             "positive full scale less the one after negative full scale, at code zero at every corner and at full "
-            "code at ss_cold and ff_hot. The decision runs also repeat the sign of the full-scale cycle in two more "
-            "copies, counted apart.\n",
+            "code at ss_cold and ff_hot. The decision runs at codes 0, 63 and -63 also repeat the sign of the "
+            "full-scale cycle in two more copies, and the wrong columns count over the three codes.\n",
             table(["corner", "code", "trip after +full scale (mV)", "trip after -full scale (mV)", "memory (mV)",
                    "wrong, other sign", "wrong, same sign"],
                   [[name, 0, number(runs[f"memory_{name}_code_0"]["after_positive_mv"], 2),
@@ -817,7 +826,7 @@ def section_binding(results, summary):
     binding = [
         ["decision", f"{limits['decision']['max']} ps", f"{number(slow_value)} ps at ss_cold, {slow_code}",
          margin(slow_value, limits["decision"]["max"])],
-        ["decision_correct", "0", f"{int(wrong)} wrong of the 1 mV decisions at code zero", ""],
+        ["decision_correct", "0", f"{int(wrong)} wrong of the 1 mV decisions at codes 0, 63 and -63", ""],
         ["noise", f"{limits['noise']['max']} uV", f"{number(noisy_value)} uV at {noisy_name}",
          margin(noisy_value, limits["noise"]["max"])],
         ["power", f"{limits['power']['max']} uW", f"{number(power_value)} uW at {power_name}",
@@ -837,8 +846,8 @@ def section_goals(results, summary):
     rows = summary["corner"]
     return ["## Targets for later goals\n",
             f"`katrim/sizing_result.toml` holds the chosen sizes, the design targets and, for each corner, goals "
-            f"that the probe meets: a decision time {GOAL_DECISION_SHARE:.1f} times the probe's, rounded up to "
-            f"10 ps, and {GOAL_RANGE_SHARE:.2f} of each trim range. Cutting the MSB switch of one bank halves that "
+            f"that the probe meets: a decision time {GOAL_DECISION_SHARE:.1f} times the probe's at its slowest "
+            f"code, rounded up to 10 ps and never above the limit, and {GOAL_RANGE_SHARE:.2f} of each trim range. Cutting the MSB switch of one bank halves that "
             "bank's range, which the range goal fails at every corner (DR8). The next issue sets the decision goal "
             "again from one combined ss_cold deck with the power trades in place (DR26).\n",
             table(["corner", "decision time at most (ps)", "range + at least (mV)", "range - at least (mV)"],
@@ -857,10 +866,12 @@ def report(results, summary):
     return "\n".join(out)
 
 
-def goals(row):
-    """Goals a later bench can hold at one corner: the decision time with a tenth in hand, and three quarters of
-    each trim range, which the MSB fault's halved range fails."""
-    return {"decision_ps_max": math.ceil(GOAL_DECISION_SHARE * row["decision_ps"] / 10) * 10,
+def goals(row, limit=None):
+    """Goals a later bench can hold at one corner: the decision time with a tenth in hand but never above the
+    limit, and three quarters of each trim range, which the MSB fault's halved range fails."""
+    if limit is None:
+        limit = limits_table()["decision"]["max"]
+    return {"decision_ps_max": min(math.ceil(GOAL_DECISION_SHARE * row["worst_decision_ps"] / 10) * 10, limit),
             "range_positive_mv_min": GOAL_RANGE_SHARE * row["range_positive_mv"],
             "range_negative_mv_min": GOAL_RANGE_SHARE * row["range_negative_mv"]}
 
@@ -931,7 +942,7 @@ def result_file(results, summary):
         lines += ["", f"[goals.{name}]"] + [f"{key} = {value:.4g}" for key, value in goals(row).items()]
     for name, row in rows.items():
         lines += ["", f"[corner.{name}]"]
-        lines += [f"{key} = {row[key]:.4g}" for key in ("decision_ps", "noise_uv", "memory_mv", "sensitivity_mv_per_ff",
+        lines += [f"{key} = {row[key]:.4g}" for key in ("decision_ps", "worst_decision_ps", "noise_uv", "memory_mv", "sensitivity_mv_per_ff",
                                                         "step_positive_mv", "step_negative_mv", "range_positive_mv",
                                                         "range_negative_mv")]
     return "\n".join(lines) + "\n"

@@ -327,6 +327,15 @@ def test_committed_sizes_still_decide_at_tt(tmp_path):
     assert sizing.decision_ps(figures) == pytest.approx(sizing.decision_ps(recorded), rel=0.02)
 
 
+@pytest.mark.parametrize("worst, expected", [(480.0, 530), (951.0, 1000), (1200.0, 1000)])
+def test_decision_goal_keeps_a_tenth_in_hand_within_the_limit(worst, expected):
+    row = {"worst_decision_ps": worst, "range_positive_mv": 20.0, "range_negative_mv": 16.0}
+    found = sizing.goals(row, limit=1000)
+    assert found["decision_ps_max"] == expected
+    assert found["range_positive_mv_min"] == pytest.approx(15.0)
+    assert found["range_negative_mv_min"] == pytest.approx(12.0)
+
+
 def test_device_width_sums_kit_devices_only():
     netlist = "\n".join([
         "xa d g s b sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2",

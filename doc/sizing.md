@@ -187,7 +187,7 @@ The plan puts the banks on the input drains, where the statement of work's pream
 
 ## Decision time at ss_cold
 
-The decision runs (`decision_CORNER_code_0`, `decision_ss_cold_code_63` and `decision_ss_cold_code_-63`) bisect the trip point at the code, then apply full scale of one sign and 1 mV of the other about it, in both orders, with the second evaluation two nanoseconds long. The decision time runs from the clock edge at 50 % to the later of the two outputs at 50 %, whichever switches last. The stages below are from the order that ends with the n side winning, at code zero.
+The decision runs (`decision_CORNER_code_K`, at codes 0, 63 and -63 at every corner) bisect the trip point at the code, then apply full scale of one sign and 1 mV of the other about it, in both orders, with the second evaluation two nanoseconds long. The decision time runs from the clock edge at 50 % to the later of the two outputs at 50 %, whichever switches last. The stages below are from the order that ends with the n side winning, at code zero.
 
 | node reaches 50 % | after the clock edge (ps) | stage (ps) |
 |---|---|---|
@@ -204,11 +204,19 @@ The decision runs (`decision_CORNER_code_0`, `decision_ss_cold_code_63` and `dec
 | 63 | 951 | +5 % | -27 % | 96.22 |
 | -63 | 951 | +5 % | -27 % | 96.21 |
 
-The buffered clock edge moves by 0.10 ps between the codes, because the plate-reset pulse and its gates load the clock path by the same amount at every code (DR22).
+The buffered clock edge moves by 0.10 ps between the codes, because the plate-reset pulse and its gates load the clock path by the same amount at every code (DR22). The decision runs at the other corners (`decision_CORNER_code_K`) give the times below.
+
+| corner | code 0 (ps) | code 63 (ps) | code -63 (ps) | wrong, other sign |
+|---|---|---|---|---|
+| tt | 479 | 494 | 494 | 0 |
+| ss_hot | 764 | 793 | 793 | 0 |
+| ss_cold | 900 | 951 | 951 | 0 |
+| ff_hot | 358 | 370 | 370 | 0 |
+| ff_cold | 316 | 328 | 328 | 0 |
 
 ## Memory and wrong decisions
 
-The memory runs (`memory_CORNER_code_K`) bisect the trip point with the first cycle of each trial at full scale of one sign and the second at the trial's input. The memory is the trip point after positive full scale less the one after negative full scale, at code zero at every corner and at full code at ss_cold and ff_hot. The decision runs also repeat the sign of the full-scale cycle in two more copies, counted apart.
+The memory runs (`memory_CORNER_code_K`) bisect the trip point with the first cycle of each trial at full scale of one sign and the second at the trial's input. The memory is the trip point after positive full scale less the one after negative full scale, at code zero at every corner and at full code at ss_cold and ff_hot. The decision runs at codes 0, 63 and -63 also repeat the sign of the full-scale cycle in two more copies, and the wrong columns count over the three codes.
 
 | corner | code | trip after +full scale (mV) | trip after -full scale (mV) | memory (mV) | wrong, other sign | wrong, same sign |
 |---|---|---|---|---|---|---|
@@ -264,7 +272,7 @@ The area is estimated, not drawn. The probe's devices add up to 271 um of width,
 | row | limit | estimate | margin |
 |---|---|---|---|
 | decision | 1000 ps | 951 ps at ss_cold, code_-63 | +5 % |
-| decision_correct | 0 | 0 wrong of the 1 mV decisions at code zero |  |
+| decision_correct | 0 | 0 wrong of the 1 mV decisions at codes 0, 63 and -63 |  |
 | noise | 500 uV | 286 uV at ff_hot | +43 % |
 | power | 300 uW | 842 uW at ff_hot | -181 % |
 | trim_cover | 0 mV | 0.304 mV for a 4.5-sigma sample at ss_cold | +2 % |
@@ -275,12 +283,12 @@ A row with a negative margin is a risk carried into the schematic.
 
 ## Targets for later goals
 
-`katrim/sizing_result.toml` holds the chosen sizes, the design targets and, for each corner, goals that the probe meets: a decision time 1.1 times the probe's, rounded up to 10 ps, and 0.75 of each trim range. Cutting the MSB switch of one bank halves that bank's range, which the range goal fails at every corner (DR8). The next issue sets the decision goal again from one combined ss_cold deck with the power trades in place (DR26).
+`katrim/sizing_result.toml` holds the chosen sizes, the design targets and, for each corner, goals that the probe meets: a decision time 1.1 times the probe's at its slowest code, rounded up to 10 ps and never above the limit, and 0.75 of each trim range. Cutting the MSB switch of one bank halves that bank's range, which the range goal fails at every corner (DR8). The next issue sets the decision goal again from one combined ss_cold deck with the power trades in place (DR26).
 
 | corner | decision time at most (ps) | range + at least (mV) | range - at least (mV) |
 |---|---|---|---|
-| tt | 530 | 20.8 | 20.8 |
-| ss_hot | 850 | 15.9 | 15.9 |
+| tt | 550 | 20.8 | 20.8 |
+| ss_hot | 880 | 15.9 | 15.9 |
 | ss_cold | 1000 | 14.4 | 14.4 |
-| ff_hot | 400 | 27.5 | 27.5 |
-| ff_cold | 350 | 26.3 | 26.3 |
+| ff_hot | 410 | 27.5 | 27.5 |
+| ff_cold | 370 | 26.3 | 26.3 |
