@@ -15,7 +15,7 @@ On a fresh machine two commands do all the set-up.
 
 `make` also runs `make checks`: the guard-ring rule on every test cell, and the capacitor ratio and bank DNL checks on the extracted capacitor arrays, which LVS cannot judge because it does not see metal fingers. Each ends with a PASS or FAIL line per cell and fails the make on a FAIL.
 
-`make sizing` reruns the sizing study. It is not part of `make`, because it takes about 18 minutes on eight cores (`make sizing JOBS=8`) and rewrites the committed `doc/sizing.md`, `doc/sizing_runs.json` and `katrim/sizing_result.toml`. `python -m katrim.sizing --report-only` writes the report and the result again from the committed figures. Its tests run with `make test`.
+`make sizing` reruns the sizing study. It is not part of `make`, because it takes about 20 minutes on eight cores (`make sizing JOBS=8`) and rewrites the committed `doc/sizing.md`, `doc/sizing_runs.json` and `katrim/sizing_result.toml`. `python -m katrim.sizing --report-only` writes the report and the result again from the committed figures. Its tests run with `make test`.
 
 `make` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` is signed off. While items of the specification are still on the pending list, the verdict is `SIGNOFF OPEN`.
 
@@ -56,6 +56,6 @@ The times below were taken on an 8-core machine, with the build limited to two w
 | `make checks` (guard-ring rule, extraction of the two arrays, ratio and bank DNL checks) | 38 s |
 | `signoff run` (lock, DRC, LVS, extraction, specification, the two faults) | 78 s |
 | whole `.ci/run`, package installs included, building on all eight cores as CI does | 395 s |
-| `make sizing JOBS=8`, not part of CI | 1065 s |
+| `make sizing JOBS=8`, not part of CI | 1163 s |
 
 The last `signoff run` ended in `SIGNOFF OPEN`. The lock check passed, DRC, LVS and extraction passed on all sixteen cells, both faults were caught (a guard ring left open on one side by the guard-ring rule, and the MSB plate fingers lifted off their switch by the capacitor ratio check, while LVS still matched), and every row of the specification is open on a locked pending row because the comparator is not drawn yet.
