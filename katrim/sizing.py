@@ -134,15 +134,19 @@ def steps(trips):
     return found
 
 
+def every_step(rows):
+    """Each step figure of the corners' trim figures, named by its corner and kind."""
+    return {f"{name} {key.replace('_mv', '').replace('_', ' ')}": value for name, row in rows.items()
+            for key, value in row.items() if key.startswith("step_")}
+
+
 def worst_step(rows):
     """Corner and value of the largest step of any kind over the corners' trim figures."""
-    return extreme({f"{name} {key.replace('_mv', '').replace('_', ' ')}": value for name, row in rows.items()
-                    for key, value in row.items() if key.startswith("step_")})
+    return extreme(every_step(rows))
 
 
 def least_step(rows):
-    return extreme({f"{name} {key.replace('_mv', '').replace('_', ' ')}": value for name, row in rows.items()
-                    for key, value in row.items() if key.startswith("step_")}, greatest=False)
+    return extreme(every_step(rows), greatest=False)
 
 
 def run_deck(name, deck, names, optional=()):
