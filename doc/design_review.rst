@@ -860,20 +860,27 @@ sizes it assumed.
        alone takes 171 uW, about 87 fF switched a cycle, most of it
        wiring.
      - high
-     - Not fixed on this landing. The next issue takes it up, with the
-       reviewer's proposal of one shared pulse line a bank for bits 1 to
-       5, since a selected bit's plate is held by its other fingers.
-     - Row comparator:spec:power.
+     - Taken in part. One line now carries the pulse to the reset fingers
+       of bits 3 to 5 of both banks, and bits 0 to 2 keep their NANDs,
+       because with bits 1 and 2 on the line the step from 7 to 8 at
+       ff_hot came out 0.909 mV against 0.742 mV for the first step
+       (RV13). The plate line draws 127 uW at code zero at ff_hot, and
+       the whole probe 704 uW, so the power row stays unmet.
+     - Budget at ff_hot and the attempts of ``doc/sizing.md``, and row
+       comparator:spec:power.
    * - CR22
      - The decision at ss_cold is 951 ps at full code before extraction,
        49 ps under the limit, where about 1.2 fF on dp and dn uses up the
        margin. The reviewer's core took 716 ps to the latch outputs with
        the 6/0.15 um stacked pair against 623 ps with 2/0.15 um.
      - high
-     - Not fixed on this landing. The next issue's combined ss_cold deck
-       and the decision row on the extracted netlist judge it, and a
-       4/0.15 um stacked pair is to be weighed against the coverage.
-     - Rows comparator:spec:decision and katrim:block:comparator_layout.
+     - The combined ss_cold deck of the power trades takes 985 ps at
+       code -63, and the decision goal at ss_cold sits at the 1000 ps
+       limit, which the latch-tail fault's 1315 ps fails. The 6/0.15 um
+       stacked pair is kept, since the coverage margin is 11 % with it.
+       The decision row on the extracted netlist judges the rest.
+     - Decision and goals sections of ``doc/sizing.md`` and rows
+       comparator:spec:decision and katrim:block:comparator_layout.
    * - CR23
      - The bit-5 reset gate falls 155 ps before the rising edge at
        ss_cold. A slowdown of 13 to 18 % in the chain, such as extracted
@@ -900,10 +907,10 @@ sizes it assumed.
        11 % statistical error of 40 samples, with the layout's systematic
        offset still to come.
      - medium
-     - The coverage target now takes the larger sigma of the two methods.
-       The unit was not raised, since the largest step at ff_hot already
-       exceeds the 0.6 mV target. The next issue weighs the plan's 0.75 mV
-       allowance against the residual budget.
+     - The coverage target takes the larger sigma of the two methods. The
+       unit rose to 0.77 fF under the plan's 0.75 mV step target, which
+       the residual budget allows with a majority of 53 (RV12), and the
+       least range is now 21.3 mV against a 19.2 mV target.
      - The trim section of ``doc/sizing.md`` and rows
        comparator:spec:trim_cover and katrim:bench:monte_carlo.
    * - CR26
@@ -955,3 +962,125 @@ sizes it assumed.
      - low
      - No change.
      - The decision runs' stage table in ``doc/sizing.md``.
+
+Findings of the review of the power trades
+------------------------------------------
+
+The sizing study took up the power row (``doc/sizing.md``, Power and
+Attempts at the power row). It put the reset fingers of the upper bits on
+one plate-reset line, tried a self-timed stop of the preamp and left it
+out, shrank the output stage, the latch and the inner pfet equalizer,
+split the wiring estimate between routed nets and nets inside a stage,
+raised the step target to 0.75 mV with a majority count for the
+calibration, and recorded three attempts. One reviewer was given the
+specification, the plan and a description of those changes with the
+probe figures known at the time, and no code. It ran no deck. Its
+findings are below, and the figures in the last two columns come from the
+committed runs of ``make sizing``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - RV12
+     - The raised step closes the residual sum only with almost no DNL.
+       With 290 uV of noise a majority of 21 leaves about 5 uV for DNL,
+       and the raise gains nothing unless the input pair shrinks.
+     - high
+     - The study now measures the DNL as the largest distance of any
+       step from its corner's mean, 0.102 mV, and takes the least odd
+       majority that closes the sum, 53, which goes to the calibration
+       in ``katrim/sizing_result.toml``. The sum is then 0.998 mV. The
+       raise is kept because the ss_cold range is only about 29 times
+       the largest ff_hot step, so no unit gives both 19.2 mV of range
+       and a 0.6 mV step. The reviewer's point that the yield per sample
+       needs a z nearer 3.3 than 3.09 is left to the calibration's noisy
+       model, which sets the count.
+     - Trim section of ``doc/sizing.md``, the tests of the noise error
+       and the majority count in ``tests/test_sizing.py``, and row
+       katrim:step:calibration.
+   * - RV13
+     - The reset fingers that open on floating plates do not add up to a
+       binary count, and the halved inner pfet equalizer may no longer
+       clear their kicks, which would show as DNL at the carries and as
+       memory.
+     - high
+     - Measured. The carries at ss_cold and ff_hot stay within 0.1 mV of
+       their corner's mean step and positive, and the memory is at most
+       0.056 mV, at full code at ss_cold. A 4 um inner pfet equalizer
+       cut the ss_cold range to 19.9 mV in probe runs and did not speed
+       the decision. The runs did find a DNL from the line itself, which
+       left a selected bit 1 or 2 with its reset finger off, and bits 0
+       to 2 keep their NANDs for it.
+     - Carry and memory tables and the long-line runs of
+       ``doc/sizing.md``, and row katrim:bench:trim_transfer.
+   * - RV14
+     - The ss_cold decision has about 2 % in hand before extraction. The
+       worst code must be quoted, and the 0.5 fF on nets inside a stage
+       joins cells that are generated apart.
+     - high
+     - The study quotes the slowest of codes 0, 63 and -63, 985 ps at
+       -63. With 2 fF on the nets inside a stage the decision is
+       1029 ps, over the limit, so the layout must place each drive
+       inverter and buffer beside the device it drives and the pulse
+       chain in one cell. The decision row on the extracted netlist
+       judges it.
+     - Attempts table of ``doc/sizing.md`` and rows
+       comparator:spec:decision and katrim:block:comparator_layout.
+   * - RV15
+     - The lines do not add up to the total, and with the bank's
+       off-state load rising as the plates go below ground, full code
+       may now be the worse code.
+     - high
+     - The budget table charges each switched node to its line and
+       leaves 3 to 27 uW a line unexplained at ff_hot, most of it on the
+       clock and preamp lines. Full code and code zero now differ by
+       1 uW at ff_hot (703 against 704 uW) and full code is the worse
+       one at ff_cold. The plate wiring of 0.45 fF a unit is the drawn
+       array's and is left to the layout.
+     - Budget at ff_hot in ``doc/sizing.md``, the hand calculation of
+       the clock line in ``tests/test_budget.py``, and row
+       comparator:spec:power.
+   * - RV16
+     - The pulse may be a runt at ff_hot, where a 32-unit plate then does
+       not settle, and a plate that drifts over thousands of cycles was
+       not checked.
+     - medium
+     - The pulse runs give 171 ps of pulse width at ff_hot with the last
+       reset gate falling 654 ps before the rising edge, and the plate
+       levels repeat within 0.03 mV from cycle to cycle there. No run
+       covers thousands of cycles, which is left to the trim bench on
+       the layout.
+     - Plate reset table of ``doc/sizing.md`` and rows
+       katrim:bench:trim_transfer and katrim:block:comparator_layout.
+   * - RV17
+     - The metastability stretch row misses by about six orders at
+       ss_cold.
+     - medium
+     - No change. CR29 already records the miss.
+     - Row katrim:stretch:metastability.
+   * - RV18
+     - Leaving out the self-timed stop departs from the plan, which calls
+       it part of the design.
+     - medium
+     - The plan is the shared document and is not edited here. Attempt 1
+       carries the stop, with no memory and no wrong decision at any
+       corner, and shows it adds 47.5 uW on the logic line against
+       9.6 uW saved on the preamp line and 157 ps at ss_cold, because
+       the input drains have fallen to 230 mV or less before the latch
+       has risen by a tenth of the supply.
+     - Self-timed stop section of ``doc/sizing.md``.
+   * - RV19
+     - The one plate-reset line serves both banks, so it crosses the
+       symmetry axis, where it adds capacitance and may couple unequally
+       into the drains.
+     - low
+     - The layout must route it on the axis away from the input pair
+       with symmetric branches, and the power row on the extracted
+       netlist counts its capacitance.
+     - Row katrim:block:comparator_layout.

@@ -23,7 +23,11 @@ NOISE_TARGET_UV = 350.0
 DECISION_TARGET_PS = 750.0
 POWER_TARGET_UW = 280.0
 AREA_TARGET_UM2 = 5000.0
-STEP_TARGET_MV = 0.6
+STEP_PLAN_MV = 0.6
+STEP_RAISED_MV = 0.75
+MAJORITY_REFERENCE = 15
+MAJORITY_LARGEST = 101
+YIELD_SIGMAS = 3.09
 DNL_TARGET_STEPS = 0.25
 MEMORY_TARGET_MV = 0.1
 SIGMA_COVER = 4.5
@@ -59,6 +63,25 @@ GOAL_RANGE_SHARE = 0.75
 
 SIZES = comparator.Sizes()
 OUTPUT_PLACEMENT = SIZES.with_values(bank_node="output")
+FIRST_REVISION = SIZES.with_values(plate_drive="gate", local_wiring_cap=2.0, inner_equalizer_width=4.0,
+                                   latch_tail_width=6.0, latch_p_width=6.0, drive_inverter_n_width=2.0,
+                                   drive_inverter_p_width=4.0, drive_buffer_n_width=2.0, drive_buffer_p_width=4.0,
+                                   output_n_width=3.0, output_p_width=8.0)
+STOP_WIDTH = 16.0
+ATTEMPTS = {
+    "first revision": FIRST_REVISION,
+    "plate line": FIRST_REVISION.with_values(plate_drive="line", local_wiring_cap=0.5),
+    "attempt 1": FIRST_REVISION.with_values(plate_drive="line", local_wiring_cap=0.5, stop_width=STOP_WIDTH),
+    "attempt 2": SIZES,
+    "attempt 3": SIZES.with_values(tail_width=12.0, tail_fingers=12, clock_first_n_width=2.0, clock_first_p_width=4.0,
+                                   clock_second_n_width=3.0, clock_second_p_width=6.0, input_length=0.25),
+    "local wiring": SIZES.with_values(local_wiring_cap=2.0),
+}
+CHOSEN_ATTEMPT = "attempt 2"
+STOP_ATTEMPT = "attempt 1"
+LATCH_TAIL_FAULT = SIZES.with_values(latch_tail_width=0.42)
+LONG_LINE = SIZES.with_values(line_from_bit=1)
+LINE_CODES = (0, 1, 7, 8)
 
 
 class SizingError(RuntimeError):
@@ -149,6 +172,24 @@ def least_step(rows):
     return extreme(every_step(rows), greatest=False)
 
 
+def noise_error_mv(noise_uv, count):
+    """Error of the calibration's decision point that a majority over count noisy decisions leaves in 99.9 % of
+    trials, YIELD_SIGMAS times the majority's sigma, which is sqrt(pi/2) sigma / sqrt(count) for a median."""
+    if noise_uv <= 0 or count < 1 or count % 2 == 0:
+        raise SizingError(f"the calibration's noise error needs a positive noise and an odd count, got {noise_uv}, "
+                          f"{count}")
+    return 1e-3 * YIELD_SIGMAS * noise_uv * math.sqrt(math.pi / 2 / count)
+
+
+def majority_count(step_mv, dnl_mv, noise_uv, residual_mv, largest=MAJORITY_LARGEST):
+    """Least odd majority count for which the step, its DNL and the calibration's noise error stay under the
+    residual limit, or None where no count up to largest does."""
+    for count in range(1, largest + 1, 2):
+        if step_mv + dnl_mv + noise_error_mv(noise_uv, count) < residual_mv:
+            return count
+    return None
+
+
 def run_deck(name, deck, names, optional=()):
     return spice.run(deck, FOLDER / name, list(names), list(optional))
 
@@ -177,6 +218,11 @@ def run_memory(name, sizes, corner, code=0):
                                                                                       centre=centre), [label]))
     found["memory_mv"] = found["after_positive_mv"] - found["after_negative_mv"]
     return found
+
+
+def run_budget(name, sizes, corner, code):
+    from katrim.probes import budget
+    return budget.budget(sizes, corner, code, FOLDER / name)
 
 
 def run_unit(name, sizes, corner):
@@ -254,7 +300,34 @@ def first_tasks(corners):
         tasks.append((f"placement_extra_{name}", trip_with, ("extra", corners[name], OUTPUT_PLACEMENT)))
     for name in UNIT_CORNERS:
         tasks.append((f"unit_{name}", run_unit, (SIZES, corners[name])))
-    return direct_tasks(corners) + tasks
+    for code in (0, FULL_CODE):
+        tasks.append((f"budget_ff_hot_code_{code}", run_budget, (SIZES, corners["ff_hot"], code)))
+    tasks.append(("fault_latch_tail_ss_cold", run_decision, (LATCH_TAIL_FAULT, ss_cold)))
+    for code in LINE_CODES:
+        tasks.append((f"long_line_trip_ff_hot_code_{code}", run_trip, (LONG_LINE, corners["ff_hot"], code)))
+    return direct_tasks(corners) + tasks + attempt_tasks(corners)
+
+
+def attempt_tasks(corners):
+    """Power at ff_hot and the decision at ss_cold of each attempt but the chosen one, whose figures are the study's,
+    and for the self-timed stop the memory and the decision at code zero at every corner."""
+    tasks = []
+    for attempt, sizes in ATTEMPTS.items():
+        if attempt == CHOSEN_ATTEMPT:
+            continue
+        label = attempt.replace(" ", "_")
+        for code in (0, FULL_CODE):
+            tasks.append((f"{label}_power_ff_hot_code_{code}", run_deck,
+                          (comparator.power_deck(sizes, corners["ff_hot"], code), comparator.POWER_FIGURES)))
+        for code in DECISION_CODES:
+            tasks.append((f"{label}_decision_ss_cold_code_{code}", run_decision, (sizes, corners["ss_cold"], code)))
+    stop = ATTEMPTS[STOP_ATTEMPT]
+    label = STOP_ATTEMPT.replace(" ", "_")
+    for name, corner in corners.items():
+        tasks.append((f"{label}_memory_{name}_code_0", run_memory, (stop, corner)))
+        if name != "ss_cold":
+            tasks.append((f"{label}_decision_{name}_code_0", run_decision, (stop, corner)))
+    return tasks
 
 
 def trip_with(name, kind, corner, sizes=SIZES):
@@ -364,6 +437,65 @@ def power_rows(results):
     return found
 
 
+def step_budget(rows, step_mv, noise_uv):
+    """The step target and the calibration's residual budget: the largest step, the largest DNL of any corner in mV,
+    and the noise error of a majority over MAJORITY_REFERENCE decisions and over the least count that closes it."""
+    residual = limits_table()["residual"]["max"]
+    dnl = extreme({f"{name} {key.replace('_mv', '').replace('_', ' ')}": abs(value - row["mean_step_mv"])
+                   for name, row in rows.items() for key, value in row.items()
+                   if key.startswith("step_")})
+    count = majority_count(step_mv, dnl[1], noise_uv, residual)
+    found = {"step_mv": step_mv, "dnl": dnl, "noise_uv": noise_uv, "residual_mv": residual,
+             "reference_error_mv": noise_error_mv(noise_uv, MAJORITY_REFERENCE), "count": count}
+    found["reference_sum_mv"] = step_mv + dnl[1] + found["reference_error_mv"]
+    if count is not None:
+        found["count_error_mv"] = noise_error_mv(noise_uv, count)
+        found["count_sum_mv"] = step_mv + dnl[1] + found["count_error_mv"]
+    found["target_mv"] = STEP_RAISED_MV if count is not None and step_mv <= STEP_RAISED_MV else STEP_PLAN_MV
+    return found
+
+
+def attempt_rows(results, rows):
+    """Power at ff_hot, line by line at the worse code, and the slowest decision at ss_cold of each attempt."""
+    runs = results["runs"]
+    found = {}
+    for attempt, sizes in ATTEMPTS.items():
+        label = attempt.replace(" ", "_")
+        if attempt == CHOSEN_ATTEMPT:
+            power = {code: runs[f"power_ff_hot_code_{code}"] for code in (0, FULL_CODE)}
+            decisions = {code: runs[f"decision_ss_cold_code_{code}"] for code in DECISION_CODES}
+        else:
+            power = {code: runs[f"{label}_power_ff_hot_code_{code}"] for code in (0, FULL_CODE)}
+            decisions = {code: runs[f"{label}_decision_ss_cold_code_{code}"] for code in DECISION_CODES}
+        totals = {code: sum(lines[line] for line in comparator.POWER_FIGURES) for code, lines in power.items()}
+        worse, total = extreme(totals)
+        slow_code, slow = extreme({code: decision_ps(found) for code, found in decisions.items()})
+        found[attempt] = {"worse_code": worse, "power_uw": total, "lines": power[worse], "decision_ps": slow,
+                          "slow_code": slow_code, "wrong": sum(run["wrong"] + run["repeated_wrong"]
+                                                               for run in decisions.values()),
+                          "changes": changes(FIRST_REVISION, sizes)}
+    return found
+
+
+def changes(before, after):
+    """Sizes that differ between two probes, as name, old and new value."""
+    old, new = before.as_table(), after.as_table()
+    return [(name, old[name], new[name]) for name in old if old[name] != new[name]]
+
+
+def stop_rows(results):
+    """Memory and decision at code zero of the self-timed stop's attempt at every corner."""
+    runs = results["runs"]
+    label = STOP_ATTEMPT.replace(" ", "_")
+    found = {}
+    for name in results["corners"]:
+        decision = runs[f"{label}_decision_{name}_code_0"]
+        memory = runs[f"{label}_memory_{name}_code_0"]
+        found[name] = {"memory_mv": memory["memory_mv"], "decision_ps": decision_ps(decision),
+                       "wrong": decision["wrong"] + decision["repeated_wrong"]}
+    return found
+
+
 def summarise(results):
     """Figures and targets of the study, from its runs."""
     runs = results["runs"]
@@ -392,14 +524,18 @@ def summarise(results):
     for found in placement.values():
         found["spread"] = found["ff_hot"] / found["ss_cold"]
     sizes = comparator.Sizes(**results["sizes"])
+    largest_step = worst_step(trim_rows)
+    noisiest = extreme({name: rows[name]["noise_uv"] for name in HOT_CORNERS})
     return {
         "corner": rows, "offset": offsets, "systematic_mv": systematic, "cover_sigma": cover_sigma,
         "cover_need_mv": need,
         "least_range": extreme({name: min(row["range_positive_mv"], row["range_negative_mv"])
                                 for name, row in rows.items()}, greatest=False),
-        "largest_step": worst_step(trim_rows), "least_step": least_step(trim_rows),
+        "largest_step": largest_step, "least_step": least_step(trim_rows),
         "slowest": extreme({name: row["worst_decision_ps"] for name, row in rows.items()}),
-        "noisiest": extreme({name: rows[name]["noise_uv"] for name in HOT_CORNERS}),
+        "noisiest": noisiest, "step": step_budget(rows, largest_step[1], noisiest[1]),
+        "attempts": attempt_rows(results, rows), "stop": stop_rows(results),
+        "fault": decision_ps(runs["fault_latch_tail_ss_cold"]),
         "budget": budget, "worst_budget": extreme(budget), "edges": edges,
         "edge_move_ps": max(edges.values()) - min(edges.values()),
         "worst_memory": extreme(memories), "power": power_rows(results), "placement": placement,
@@ -459,17 +595,27 @@ def section_design(results, summary):
            "so a positive code loads the p side and a negative one the n side. A pulse started by the clock's "
            "falling edge, from an odd chain of inverters on the first clock inverter's output, returns each "
            "deselected plate to vss through "
-           f"{number(100 * sizes.reset_share)} % of its bit's own fingers, and at least one, through a NAND of the "
-           "inverted decode and the inverted pulse. The chain hangs on the clock path whatever the code. Every "
-           f"inner node carries {number(sizes.wiring_cap)} fF of wiring, and each bank's top plate "
-           f"{number(sizes.bank_top_cap)} fF more, the drawn array's load besides its plates.\n",
-           "The study departs from the plan in the places below. All but the fifth come from probe runs made on "
-           "copies of this probe while the study was set up, which are not part of `make sizing`, and each of "
-           "those was kept because the plan's form failed a target there.\n",
-           "- The input drains have an 8 um nfet equalizer, gated by the first clock inverter's output, beside the "
-           "4 um pfet one. At ss_cold the drains reset to about 0.75 V, where the pfet barely conducts. Without the "
-           "nfet, a full-scale decision left 0.13 mV in the next one at ss_cold, and the trim transfer turned back "
-           "at the carries from 15 to 16 and from 31 to 32.\n",
+           f"{number(100 * sizes.reset_share)} % of its bit's own fingers, and at least one. One line carries the "
+           f"pulse to the reset fingers of bits {sizes.line_from_bit} to {comparator.BITS - 1} in both banks (CR21). "
+           "A selected bit's other fingers hold its plate on vss, so the pulse on its reset fingers changes nothing "
+           f"there. The reset fingers of bits 0 to {sizes.line_from_bit - 1} take a NAND of the inverted decode and "
+           "the inverted pulse, which keeps them on while the bit is selected. The chain, the line and the NANDs "
+           "hang on the clock path whatever the code.\n",
+           f"Nets that run between stages carry {number(sizes.wiring_cap)} fF of wiring each, the plate-reset line "
+           f"that many for each bank, and nets that stay inside one stage (the pulse chain, the latch's middle nodes, "
+           f"the drive inverters' outputs) {number(sizes.local_wiring_cap)} fF. Each bank's top plate carries "
+           f"{number(sizes.bank_top_cap)} fF more, the drawn array's load besides its plates. The first revised "
+           "study put the routed figure on every inner node, and the attempts below give what that estimate "
+           "costs.\n",
+           "The study departs from the plan in the places below. The NANDs of bits 1 and 2 rest on the study's own "
+           "runs, and the others on probe runs made on copies of this probe while the study was set up, which are "
+           "not part of `make sizing`. Each was kept because the plan's form failed a target there.\n",
+           f"- The input drains have an nfet equalizer of {number(sizes.inner_equalizer_n_width)} um, gated by the first "
+           f"clock inverter's output, beside the {number(sizes.inner_equalizer_width)} um pfet one. At ss_cold the "
+           "drains reset to about 0.75 V, where the pfet barely conducts. Without the nfet, a full-scale decision "
+           "left 0.13 mV in the next one at ss_cold, and the trim transfer turned back at the carries from 15 to "
+           "16 and from 31 to 32. With a 4 um nfet the range at ss_cold fell from 20 to 13 mV in probe runs, "
+           "because the more heavily loaded drain then resets lower and starts its fall ahead.\n",
            "- Each output's pull-down nfet is gated through a second inverter instead of by the other latch output "
            "itself. Gated directly, the held output's Miller charge favoured the last decision, 0.11 mV at ss_hot.\n",
            "- The stacked pair is 6/0.15 um, not 2/0.15 um. The referral runs below put its offset at the input at "
@@ -481,14 +627,34 @@ def section_design(results, summary):
            "phase at ss_hot, which left 0.2 mV of memory there.\n",
            "- The largest bits reset their plates through an eighth of their own fingers, four for bit 5, where the "
            "plan takes one finger a bit, to give a plate of 32 units a shorter settling time within the shortest "
-           "pulse, at the fast corners. One finger a bit was not run on these sizes. The pulse runs below show "
-           "the plates repeating from cycle to cycle.\n",
+           "pulse, at the fast corners. In probe runs on these sizes, one finger a bit saved 9 uW at ff_hot but "
+           "left 0.11 mV of memory at ss_hot and the bit 5 plate 0.25 V above vss at ff_hot as the evaluation "
+           "started.\n",
+           long_line_note(results),
            "- A bisection trial is two cycles long, the first at the same input. The nfet reset charges the input "
            "drains in weak inversion and does not settle in one reset phase, so a trial started from the operating "
            "point put the trip point at full code 2.5 mV away from where repeated decisions put it at ss_cold. A "
            "trial is read after a 6 ns evaluation, only once the latch outputs are more than half the supply "
-           "apart, and a trial that has not resolved stops the run (DR18).\n"]
+           "apart. A trial that has not resolved runs once more 1 uV higher, because within about 20 nV of its trip "
+           "point the latch at ss_cold takes longer than the evaluation to resolve, and a trial still unresolved "
+           "then stops the run (DR18). One of the direct runs at ss_cold landed that close in a study run before "
+           "the second try was added.\n"]
     return out
+
+
+def long_line_note(results):
+    runs = results["runs"]
+    trips = {code: runs[f"long_line_trip_ff_hot_code_{code}"]["trip_mv"] for code in LINE_CODES}
+    first, carry = trips[1] - trips[0], trips[8] - trips[7]
+    chosen = {code: runs[name]["trip_mv"] for code, name in ((0, "decision_ff_hot_code_0"), (1, "trip_ff_hot_code_1"),
+                                                             (7, "trip_ff_hot_code_7"), (8, "trip_ff_hot_code_8"))}
+    return ("- Bits 1 and 2 keep their NANDs, where the reviewer's proposal put every bit but bit 0 on the line. A "
+            "selected bit on the line has its reset finger off during the evaluation, which leaves bit 1 with half "
+            "of its fingers on and bit 2 with three quarters, and their plates then follow the drain's fall less "
+            "closely. The long-line runs (`long_line_trip_ff_hot_code_K`) put the line on bits 1 to 5, and the "
+            f"step from 7 to 8 at ff_hot came out {number(carry)} mV against {number(first)} mV for the first "
+            f"step. With the NANDs on bits 0 to 2 the same steps are {number(chosen[8] - chosen[7])} and "
+            f"{number(chosen[1] - chosen[0])} mV.\n")
 
 
 def section_sizes(results, summary):
@@ -637,8 +803,21 @@ def section_trim(results, summary):
     low_name, low_value = summary["least_step"]
     least_name, least_value = summary["least_range"]
     offsets = summary["offset"]
-    out.append(f"The largest step is {number(step_value)} mV ({step_name}), against the {STEP_TARGET_MV} mV target, "
-               f"and the least {number(low_value)} mV ({low_name}). The least range is {number(least_value)} mV at "
+    step = summary["step"]
+    out.append(f"The largest step is {number(step_value)} mV ({step_name}), against the plan's {STEP_PLAN_MV} mV "
+               f"target. The plan lets the target rise to {STEP_RAISED_MV} mV where the largest step, its DNL and the "
+               "calibration's noise error stay under the residual limit. The DNL here is the largest distance of any "
+               f"step from its corner's mean step, {number(step['dnl'][1])} mV ({step['dnl'][0]}). The noise error is "
+               f"{YIELD_SIGMAS} times the sigma of a majority vote, sqrt(pi/2) sigma/sqrt(N) for N decisions, with "
+               f"the noisiest hot corner's {number(step['noise_uv'])} uV. With the plan's majority of "
+               f"{MAJORITY_REFERENCE} it is {number(step['reference_error_mv'])} mV, and the sum is "
+               f"{number(step['reference_sum_mv'])} mV against {step['residual_mv']} mV. " + (
+                   f"A majority of {step['count']} brings the error to {number(step['count_error_mv'])} mV and the "
+                   f"sum to {number(step['count_sum_mv'])} mV, so the step target is {step['target_mv']} mV with at "
+                   f"least that majority, which the calibration routine takes.\n" if step["count"] is not None else
+                   f"No majority up to {MAJORITY_LARGEST} closes it, so the step target stays "
+                   f"{step['target_mv']} mV.\n"))
+    out.append(f"The least step is {number(low_value)} mV ({low_name}). The least range is {number(least_value)} mV at "
                f"{least_name}. The coverage target at ss_cold is {SIGMA_COVER} times the whole preamp's sigma there, "
                f"the larger of the two methods below ({number(summary['cover_sigma'][1])} mV from the "
                f"{summary['cover_sigma'][0]}), plus the probe's systematic trip point at code zero "
@@ -665,14 +844,14 @@ def section_trim(results, summary):
                       for name in UNIT_CORNERS]))
     out.append("### Plate reset\n")
     out.append(f"The pulse runs (`pulse_CORNER`) clock {comparator.PULSE_CYCLES} cycles with decisions alternating at "
-               "code zero. The pulse starts after the clock's falling edge, and the reset finger's gate of bit 5 must "
+               "code zero. The pulse starts after the clock's falling edge, and every reset finger's gate must "
                "fall before the rising edge, so that the drain resets and the equalizers clear what the fingers leave "
                "as they open (DR23). The plates of bits 0 and 5 are read just before each rising edge from the "
                "second on, and the table gives the last reads. Their levels alternate with the decisions, so the "
                "last column compares each level with the one two cycles later, leaving out the first read, which "
                "follows the cycle that started from the operating point.\n")
     out.append(table(["corner", "pulse start after the falling edge (ps)", "pulse width (ps)",
-                      "gate falls before the rising edge (ps)", "bit 0 plate (mV)", "bit 5 plate (mV)",
+                      "last gate falls before the rising edge (ps)", "bit 0 plate (mV)", "bit 5 plate (mV)",
                       "largest move over two cycles (mV)"],
                      [[name, number(runs[f"pulse_{name}"]["start_ps"]), number(runs[f"pulse_{name}"]["width_ps"]),
                        number(runs[f"pulse_{name}"]["gate_margin_ps"]),
@@ -770,9 +949,53 @@ def section_memory(results, summary):
             "memory is resolved.\n"]
 
 
+GROUPS = (
+    ("clock buffer outputs, tail, reset and equalizer gates", ("clock_bar", "clock_buffered")),
+    ("input drains with their banks", ("drain_p", "drain_n", "selected units on drain_p")),
+    ("tail source", ("source", "tail_bottom")),
+    ("dp and dn", ("dp", "dn")),
+    ("latch", ("latch_middle_p", "latch_middle_n", "xp", "xn")),
+    ("drive inverters and buffers", ("xp_bar", "xn_bar", "xp_buffered", "xn_buffered")),
+    ("self-timed stop", ("running", "stop_middle")),
+    ("outputs with 25 fF each", ("outp", "outn")),
+)
+
+
+def node_group(node):
+    for label, members in GROUPS:
+        if node in members:
+            return label
+    return "plate-reset pulse, line and NANDs"
+
+
+def budget_runs(results):
+    """The budget runs at ff_hot, each with a row for the selected units of the p side's bank from the unit run."""
+    from katrim.probes import budget
+    runs = results["runs"]
+    unit = runs["unit_ff_hot"]["decoded"]
+    supply = results["corners"]["ff_hot"]["vdd"]
+    found = {}
+    for code in (0, FULL_CODE):
+        run = runs[f"budget_ff_hot_code_{code}"]
+        row = budget.selected_bank(run, code, 1e15 * unit["states"]["selected_set"], 1e15 * unit["off_load"], supply)
+        found[code] = {"nodes": run["nodes"] + [row], "measured": run["measured"]}
+    return found
+
+
+def budget_groups(found):
+    """Budget power in uW of each group of nodes, from one budget run."""
+    totals = {}
+    for row in found["nodes"]:
+        label = node_group(row["node"])
+        totals[label] = totals.get(label, 0.0) + row["power_uw"]
+    return totals
+
+
 def section_power(results, summary):
+    from katrim.probes import budget
     power = summary["power"]
     sizes = summary["sizes"]
+    runs = results["runs"]
     limits = limits_table()
     names = [line.replace("vdd_", "") for line in comparator.SUPPLIES]
     rows = []
@@ -782,23 +1005,127 @@ def section_power(results, summary):
                         + [number(lines["total_uw"])])
     hand = {name: sizes.load_cap * 1e-15 * results["corners"][name]["vdd"] ** 2 / comparator.PERIOD * 1e6
             for name in power}
-    return ["## Power\n",
-            "The power runs (`power_CORNER_code_K`) clock 17 cycles at 500 MHz with the input a full-scale square "
-            "wave, so the decisions alternate, with 25 fF on each output, and average each supply line over the last "
-            "16. The plate line feeds the pulse chain and the plate-reset NANDs, and the logic line the drive "
-            "inverters.\n",
-            table(["corner", "code"] + [f"{name} (uW)" for name in names] + ["total (uW)"], rows),
-            table(["corner", "worse code", "total (uW)", "to the 300 uW limit", "to the 280 uW target"],
-                  [[name, found["worse_code"], number(found["worse_uw"]),
-                    margin(found["worse_uw"], limits["power"]["max"]), margin(found["worse_uw"], POWER_TARGET_UW)]
-                   for name, found in power.items()]),
-            "With the decisions alternating, one output rises every cycle, so the two loads take C V^2 f from the "
-            "output line. The rest of that line is the drive devices' and the holding pair's own charge and "
-            "crossover current.\n",
-            table(["corner", "output line at code zero (uW)", "25 fF by C V^2 f (uW)"],
-                  [[name, number(power[name]["codes"][0]["vdd_output_uw"]), number(hand[name])] for name in power]),
-            "Power is far above its limit. The next issue rebuilds the budget line by line and adds a self-timed "
-            "stop of the preamp (DR24).\n"]
+    out = ["## Power\n",
+           "The power runs (`power_CORNER_code_K`) clock 17 cycles at 500 MHz with the input a full-scale square "
+           "wave, so the decisions alternate, with 25 fF on each output, and average each supply line over the last "
+           "16. The plate line feeds the pulse chain, the plate-reset line and the low bits' NANDs, and the logic line "
+           "the drive inverters.\n",
+           table(["corner", "code"] + [f"{name} (uW)" for name in names] + ["total (uW)"], rows),
+           table(["corner", "worse code", "total (uW)", "to the 300 uW limit", "to the 280 uW target"],
+                 [[name, found["worse_code"], number(found["worse_uw"]),
+                   margin(found["worse_uw"], limits["power"]["max"]), margin(found["worse_uw"], POWER_TARGET_UW)]
+                  for name, found in power.items()]),
+           "With the decisions alternating, one output rises every cycle, so the two loads take C V^2 f from the "
+           "output line.\n",
+           table(["corner", "output line at code zero (uW)", "25 fF by C V^2 f (uW)"],
+                 [[name, number(power[name]["codes"][0]["vdd_output_uw"]), number(hand[name])] for name in power])]
+
+    found = budget_runs(results)
+    out += ["### Budget at ff_hot\n",
+            "The budget runs (`budget_ff_hot_code_K`) take each switched node's capacitance and its rise per cycle "
+            "and charge C dV V f to the line that raises it. The capacitance is the imaginary part of the node's "
+            f"admittance at {budget.FREQUENCY / 1e9:g} GHz, where the on-resistance of a reset or a pair in triode "
+            "no longer joins the node to its neighbours, taken as the mean of two operating points, the clock low "
+            "and the clock high with the latch decided. The rise is the largest upward move within each cycle "
+            "from one rising clock edge to the next, averaged over 15 cycles of the power run's input, and the same "
+            "run measures the lines. At that frequency a selected unit behind its switch looks like a deselected "
+            "one, so the row of selected units adds the difference of the unit run's selected and deselected loads "
+            "(`unit_ff_hot`) for each selected unit. What is left over is crossover current, leakage and what the "
+            "mean of two operating points misses of a node's capacitance along its swing.\n",
+            table(["node", "line", "C, clock low (fF)", "C, decided (fF)", "rise (V)", "code 0 (uW)",
+                   f"code {FULL_CODE} (uW)"],
+                  [[row["node"], row["line"].replace("vdd_", ""), number(row["reset_ff"]), number(row["decided_ff"]),
+                    number(row["rise_v"]), number(row["power_uw"]), number(other["power_uw"])]
+                   for row, other in zip(found[0]["nodes"], found[FULL_CODE]["nodes"])])]
+    lines = {code: budget.lines(value) for code, value in found.items()}
+    out.append(table(["line", "budget, code 0 (uW)", "measured, code 0 (uW)", "left over, code 0 (uW)",
+                      f"budget, code {FULL_CODE} (uW)", f"measured, code {FULL_CODE} (uW)",
+                      f"left over, code {FULL_CODE} (uW)"],
+                     [[line.replace("vdd_", "")] + [number(lines[code][line][key]) for code in (0, FULL_CODE)
+                                                    for key in ("budget_uw", "measured_uw", "left_uw")]
+                      for line in comparator.SUPPLIES]))
+    groups = {code: budget_groups(value) for code, value in found.items()}
+    total = {code: sum(value["measured"].values()) for code, value in found.items()}
+    order = sorted(groups[FULL_CODE], key=groups[FULL_CODE].get, reverse=True)
+    out.append(table(["nodes", "code 0 (uW)", f"code {FULL_CODE} (uW)", f"share of the measured total at code {FULL_CODE}"],
+                     [[label, number(groups[0].get(label, 0.0)), number(groups[FULL_CODE][label]),
+                       f"{100 * groups[FULL_CODE][label] / total[FULL_CODE]:.0f} %"] for label in order]))
+    drains = groups[FULL_CODE]["input drains with their banks"] - groups[0]["input drains with their banks"]
+    out.append(f"The input drains with their banks take the largest part. Between code zero and full code they "
+               f"differ by {number(drains)} uW, the selected bank's units in place of their off-state load. Every "
+               "switched node falls its full swing each cycle, the input drains from a threshold below the supply "
+               "to ground before the latch has finished, so a node's share follows its capacitance, and the "
+               "trades below only scale capacitances.\n")
+    return out
+
+
+def section_attempts(results, summary):
+    attempts = summary["attempts"]
+    limits = limits_table()
+    names = [line.replace("vdd_", "") for line in comparator.SUPPLIES]
+    out = ["## Attempts at the power row\n",
+           "Each attempt changes the sizes of the first revised study, which the first row repeats. Each runs the "
+           "power deck at ff_hot at codes 0 and 63 (`ATTEMPT_power_ff_hot_code_K`) and the decision deck at ss_cold "
+           "at codes 0, 63 and -63 (`ATTEMPT_decision_ss_cold_code_K`), and the chosen attempt's figures are the "
+           "study's own runs. The last row puts the routed wiring figure back on the nets inside a stage of the "
+           "chosen sizes.\n",
+           table(["attempt", "worse code", "power at ff_hot (uW)"] + [f"{name} (uW)" for name in names]
+                 + ["slowest decision at ss_cold (ps)", "code", "wrong"],
+                 [[attempt, found["worse_code"], number(found["power_uw"])]
+                  + [number(found["lines"][line]) for line in comparator.POWER_FIGURES]
+                  + [number(found["decision_ps"]), found["slow_code"], int(found["wrong"])]
+                  for attempt, found in attempts.items()])]
+    out.append(table(["attempt", "sizes changed from the first revised study"],
+                     [[attempt, ", ".join(f"{name} {old} to {new}" for name, old, new in found["changes"]) or "none"]
+                      for attempt, found in attempts.items()]))
+    first, line, stop, chosen, further = (attempts[name] for name in ("first revision", "plate line", STOP_ATTEMPT,
+                                                                      CHOSEN_ATTEMPT, "attempt 3"))
+    wiring = attempts["local wiring"]
+    out.append(f"The plate line row takes the shared plate-reset line and the estimate of wiring inside a stage on "
+               f"the first revised sizes, and draws {number(line['power_uw'])} uW. Attempt 1 adds the plan's "
+               f"self-timed stop of the preamp to it, a {number(STOP_WIDTH)} um nfet in series with the tail, gated "
+               f"by a NOR of the latch outputs. It draws {number(stop['power_uw'])} uW and takes "
+               f"{number(stop['decision_ps'])} ps. Attempt 2, the chosen sizes, leaves the stop out and spends the "
+               f"decision time on a smaller output stage and latch and a "
+               f"{number(summary['sizes'].inner_equalizer_width)} um inner pfet equalizer. It draws "
+               f"{number(chosen['power_uw'])} uW and takes {number(chosen['decision_ps'])} ps against the "
+               f"{limits['decision']['max']} ps limit. Attempt 3 adds a smaller tail and clock buffer and a shorter "
+               f"input pair, and draws {number(further['power_uw'])} uW but takes {number(further['decision_ps'])} ps. "
+               f"With the routed wiring figure on every net the chosen sizes draw {number(wiring['power_uw'])} uW, "
+               f"so {number(wiring['power_uw'] - chosen['power_uw'])} uW of the "
+               f"{number(first['power_uw'] - chosen['power_uw'])} uW saved since the first revision is the "
+               "estimate and not the design.\n")
+    stop_rows_ = summary["stop"]
+    out.append("### Self-timed stop\n")
+    out.append(f"The stop runs (`{STOP_ATTEMPT.replace(' ', '_')}_memory_CORNER_code_0` and "
+               f"`{STOP_ATTEMPT.replace(' ', '_')}_decision_CORNER_code_0`) check attempt 1 at every corner.\n")
+    out.append(table(["corner", "memory (mV)", "decision at code zero (ps)", "wrong"],
+                     [[name, number(row["memory_mv"], 2), number(row["decision_ps"]), int(row["wrong"])]
+                      for name, row in stop_rows_.items()]))
+    runs = results["runs"]
+    drain_name, drain_mv = extreme({name: runs[f"preamp_{name}"]["drain_at_trip_mv"] for name in results["corners"]})
+    saved = {key: line["lines"][f"vdd_{key}_uw"] - stop["lines"][f"vdd_{key}_uw"] for key in ("preamp", "logic")}
+    out.append(f"The input drains have fallen to {number(drain_mv)} mV or less ({drain_name}) by the time the "
+               "latch output has risen by a tenth of the supply (the gain runs' `drain_at_trip_mv`), so a stop "
+               "saves only the end of their fall and the losing side's fall on dp and dn. Against the plate line "
+               f"row at the worse code, the stop changes the preamp line by {number(-saved['preamp'])} uW and the "
+               f"logic line by {number(-saved['logic'])} uW, because its series device has to be as wide as the "
+               "tail to keep the evaluation current and its gate swings every cycle. The chosen sizes leave it "
+               "out.\n")
+    groups = budget_groups(runs[f"budget_ff_hot_code_{FULL_CODE}"])
+    per_ff = 1e-15 * results["corners"]["ff_hot"]["vdd"] ** 2 / comparator.PERIOD * 1e6
+    out.append(f"Power is not met. Every switched node falls most of its swing every cycle, so the floor of this "
+               f"topology at the chosen speed is its switched capacitance, about {number(per_ff)} uW a femtofarad "
+               f"of full swing at ff_hot. The input drains with their banks take "
+               f"{number(groups['input drains with their banks'])} uW at full code, the clock nets "
+               f"{number(groups['clock buffer outputs, tail, reset and equalizer gates'])} uW and the outputs "
+               f"{number(groups['outputs with 25 fF each'])} uW, which leaves nothing of the 300 uW limit for the "
+               "rest. The coverage target sizes the banks from the whole preamp's offset, which the stacked pair "
+               "dominates, and the input pair's width sets both the drains' capacitance and the speed. In probe runs "
+               "on sizes close to the chosen ones (a 0.75 fF unit, the line on bits 1 to 5 and a 4 um inner pfet "
+               "equalizer), a 12/0.35 um pair took 1365 ps and a 16/0.35 um pair 1143 ps at ss_cold. The "
+               "power row stays on the pending list with the chosen attempt's figure.\n")
+    return out
 
 
 def section_area(results, summary):
@@ -837,8 +1164,7 @@ def section_binding(results, summary):
          margin(power_value, limits["power"]["max"])],
         ["trim_cover", "0 mV", f"{number(least_value - summary['cover_need_mv'])} mV for a {SIGMA_COVER}-sigma "
          f"sample at {least_name}", margin(least_value, summary["cover_need_mv"], upper=False)],
-        ["residual", f"{limits['residual']['max']} mV", f"{number(step_value)} mV largest step ({step_name}), DNL "
-         "not estimated", margin(step_value, limits["residual"]["max"])],
+        residual_row(summary, limits, step_name),
         ["area", f"{limits['area']['max']} um2", f"{number(summary['area']['total_um2'])} um2 estimated",
          margin(summary["area"]["total_um2"], limits["area"]["max"])],
     ]
@@ -846,21 +1172,38 @@ def section_binding(results, summary):
             "A row with a negative margin is a risk carried into the schematic.\n"]
 
 
+def residual_row(summary, limits, step_name):
+    step = summary["step"]
+    count = step["count"] if step["count"] is not None else MAJORITY_REFERENCE
+    total = step["count_sum_mv"] if step["count"] is not None else step["reference_sum_mv"]
+    return ["residual", f"{limits['residual']['max']} mV", f"{number(total)} mV, the largest step ({step_name}), "
+            f"DNL and noise error of a majority of {count}", margin(total, limits["residual"]["max"])]
+
+
 def section_goals(results, summary):
     rows = summary["corner"]
+    ss_cold = goals(rows["ss_cold"])["decision_ps_max"]
+    fault = summary["fault"]
     return ["## Targets for later goals\n",
             f"`katrim/sizing_result.toml` holds the chosen sizes, the design targets and, for each corner, goals "
             f"that the probe meets: a decision time {GOAL_DECISION_SHARE:.1f} times the probe's at its slowest "
-            f"code, rounded up to 10 ps and never above the limit, and {GOAL_RANGE_SHARE:.2f} of each trim range. Cutting the MSB switch of one bank halves that "
-            "bank's range, which the range goal fails at every corner (DR8). The next issue sets the decision goal "
-            "again from one combined ss_cold deck with the power trades in place (DR26).\n",
+            f"code, rounded up to 10 ps and never above the limit, and {GOAL_RANGE_SHARE:.2f} of each trim range. "
+            "Cutting the MSB switch of one bank halves that bank's range, which the range goal fails at every "
+            "corner (DR8).\n",
+            f"At ss_cold the decision runs at codes 0, 63 and -63 are the combined deck of the chosen trades with "
+            f"the estimated wiring in place (DR26), and their slowest, {number(rows['ss_cold']['worst_decision_ps'])} "
+            f"ps, puts the goal at {number(ss_cold)} ps. The latch-tail fault's run (`fault_latch_tail_ss_cold`) "
+            f"repeats the decision run at code zero with both latch tail pfets at "
+            f"{number(LATCH_TAIL_FAULT.latch_tail_width)} um, and takes " + (
+                f"{number(fault)} ps, " if math.isfinite(fault) else "no decision within the evaluation, ")
+            + ("so the goal fails it.\n" if fault > ss_cold else "which the goal does not catch.\n"),
             table(["corner", "decision time at most (ps)", "range + at least (mV)", "range - at least (mV)"],
                   [[name] + [number(value) for value in goals(rows[name]).values()] for name in rows])]
 
 
 SECTIONS = (section_opening, section_design, section_sizes, section_preamp, section_regeneration, section_offset,
             section_noise, section_trim, section_placement, section_decision, section_memory, section_power,
-            section_area, section_binding, section_goals)
+            section_attempts, section_area, section_binding, section_goals)
 
 
 def report(results, summary):
@@ -932,9 +1275,11 @@ def result_file(results, summary):
         else:
             lines.append(f"{field} = {value:.6g}")
     lines += ["", "[targets]", f"decision_ps = {DECISION_TARGET_PS:g}", f"noise_uv = {NOISE_TARGET_UV:g}",
-              f"power_uw = {POWER_TARGET_UW:g}", f"area_um2 = {AREA_TARGET_UM2:g}", f"step_mv = {STEP_TARGET_MV:g}",
+              f"power_uw = {POWER_TARGET_UW:g}", f"area_um2 = {AREA_TARGET_UM2:g}", f"step_mv = {summary['step']['target_mv']:g}",
               f"dnl_steps = {DNL_TARGET_STEPS:g}", f"memory_mv = {MEMORY_TARGET_MV:g}",
               f"cover_need_mv = {summary['cover_need_mv']:.4g}"]
+    if summary["step"]["count"] is not None:
+        lines.append(f"majority_count = {summary['step']['count']}")
     lines += ["", "[estimates]", f"decision_ss_cold_ps = {summary['worst_budget'][1]:.4g}",
               f"offset_sigma_ss_cold_mv = {summary['offset']['ss_cold']['sigma_mv']:.4g}",
               f"least_range_mv = {summary['least_range'][1]:.4g}",

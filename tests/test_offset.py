@@ -340,9 +340,11 @@ def test_direct_deck_holds_one_subcircuit_and_a_copy_with_its_own_trip_source_pe
         "vtrip_1 trip_1 0 0", "vtrip_2 trip_2 0 0", "vtrip_3 trip_3 0 0"]
     assert comparator.trial_clock().strip() in lines
 
-    # one transient a trial, every copy read and moved
-    loop = text[text.index("repeat 7"):text.index("  destroy")]
-    assert sum(line.split()[:1] == ["tran"] for line in loop.splitlines()) == 1
+    # one transient a trial and a second only where a copy has not resolved, every copy read and moved
+    loop = text[text.index("repeat 7"):text.rindex("  destroy\nend")]
+    assert sum(line.startswith("  tran ") for line in loop.splitlines()) == 1
+    assert sum(line.startswith("    tran ") for line in loop.splitlines()) == 1
+    assert loop.index("  if retry > 0") < loop.index("    tran ")
     for sample in (1, 2, 3):
         assert f"alter vtrip_{sample} dc = middle_{sample}" in loop
         read = comparator.TRIAL_STOP - comparator.READ_BEFORE_END

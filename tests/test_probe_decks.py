@@ -42,6 +42,32 @@ def test_a_latch_that_resolves_only_late_stops_the_run(tmp_path):
                   comparator.TRIP_FIGURES)
 
 
+def test_a_trial_on_the_trip_point_is_tried_again_a_nudge_above(tmp_path):
+    # The first trial of the search sits at 4 mV, exactly on this latch's trip point, where its outputs stay apart by
+    # nothing. The trial runs again 1 uV higher, resolves high, and the search goes on to the trip point.
+    first = (-comparator.SKEW * 0.08 + 0.08) / 2
+    figures = spice.run(latch_deck(f"{HALF} * tanh((v(trip) - ({first!r})) * 1e7)"), tmp_path, comparator.TRIP_FIGURES)
+    assert figures["trip_mv"] == pytest.approx(1e3 * first, abs=figures["trip_width_uv"] * 1e-3)
+
+
+def test_a_trial_still_unresolved_after_the_nudge_stops_the_run(tmp_path):
+    # the outputs stay apart by nothing within 10 uV of the trip point, wider than the nudge
+    first = (-comparator.SKEW * 0.08 + 0.08) / 2
+    expression = f"(abs(v(trip) - ({first!r})) < 1e-5 ? 0 : {HALF} * tanh((v(trip) - ({first!r})) * 1e7))"
+    with pytest.raises(spice.SpiceError, match="exited with 3"):
+        spice.run(latch_deck(expression), tmp_path, comparator.TRIP_FIGURES)
+    assert "did not resolve" in (tmp_path / "ngspice.txt").read_text()
+
+
+def test_a_direct_deck_nudges_only_in_a_second_run():
+    text = comparator.trial([("sample_1", "latch_1", "middle_1", "vtrip_1"),
+                             ("sample_2", "latch_2", "middle_2", "vtrip_2")], SUPPLY)
+    transient = f"tran {comparator.TRIAL_STEP:g} {comparator.TRIAL_STOP:g}"
+    assert [line.strip() for line in text.splitlines()].count(transient) == 2
+    assert f"let middle_2 = middle_2 + {comparator.NUDGE:g}" in text
+    assert text.index("if retry > 0") < text.index("did not resolve")
+
+
 @pytest.mark.parametrize("trip", [0.085, -0.075])
 def test_a_trip_point_outside_the_search_stops_the_run(tmp_path, trip):
     with pytest.raises(spice.SpiceError, match="exited with 3"):

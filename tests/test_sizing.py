@@ -185,15 +185,67 @@ def test_probe_banks_weight_switch_fingers_with_the_bit():
     assert " w=1.68 " in line("xswitch_p5_reset") and " nf=4 " in line("xswitch_p5_reset")
     assert " w=11.76 " in line("xswitch_p5") and " nf=28 " in line("xswitch_p5")
     assert "cunit_p5 drain_p plate_p5 6.4f" in lines
-    assert line("xswitch_p0_reset").startswith("xswitch_p0_reset plate_p0 plate_gate_p0 vss ")
     assert line("xswitch_p2").startswith("xswitch_p2 plate_p2 vdd_logic vss ")
     assert line("xswitch_p1").startswith("xswitch_p1 plate_p1 vss vss ")
     assert line("xswitch_n2").startswith("xswitch_n2 plate_n2 vss vss ")
+
+    # the reset fingers of bits 3 to 5 hang on the pulse line, and bits 0 to 2 keep a NAND each, held on when selected
+    assert all(line(f"xswitch_{side}{bit}_reset").split()[2] == "plate_pulse" for side in "pn" for bit in range(3, 6))
+    assert line("xswitch_p0_reset").startswith("xswitch_p0_reset plate_p0 plate_gate_p0 vss ")
+    assert line("xswitch_p2_reset").startswith("xswitch_p2_reset plate_p2 plate_gate_p2 vss ")
+    assert line("xplate_nand_p0_na").split()[2] == "vss"
+    assert line("xplate_nand_p1_na").split()[2] == "vdd_plate"
+    assert line("xplate_nand_n0_na").split()[2] == "vdd_plate"
+    assert not any(text.startswith(f"xplate_nand_{side}{bit}_") for text in lines for side in "pn" for bit in range(3, 6))
+    assert line("xpulse_driver_n").split()[1:3] == ["plate_pulse", "pulse_bar"]
+
+    # with the line from bit 1, only bit 0's one finger keeps its NAND
+    long_line = comparator.core(sizes.with_values(line_from_bit=1), code=5).splitlines()
+    assert any(text.startswith("xswitch_p1_reset plate_p1 plate_pulse ") for text in long_line)
+    assert not any(text.startswith("xplate_nand_p1_") for text in long_line)
+    assert any(text.startswith("xplate_nand_p0_") for text in long_line)
+
+
+def test_gate_drive_gives_every_bit_its_nand():
+    lines = comparator.core(comparator.Sizes(plate_drive="gate"), code=5).splitlines()
+
+    def line(name):
+        return next(text for text in lines if text.startswith(f"{name} "))
 
     # a selected bit's reset gate is held on, a deselected bit's follows the pulse
     assert line("xplate_nand_p0_na").split()[2] == "vss"
     assert line("xplate_nand_p1_na").split()[2] == "vdd_plate"
     assert all(line(f"xplate_nand_{side}{bit}_nb").split()[2] == "pulse_bar" for side in "pn" for bit in range(6))
+    assert not any("plate_pulse" in text for text in lines)
+    with pytest.raises(ValueError):
+        comparator.core(comparator.Sizes(plate_drive="nokit"), code=0)
+
+
+def test_stop_puts_a_device_under_the_tail_gated_by_a_nor_of_the_latch():
+    plain = comparator.core(comparator.Sizes(), 0).splitlines()
+    assert next(text for text in plain if text.startswith("xtail ")).split()[3] == "vss"
+    assert not any(text.startswith("xstop") for text in plain)
+
+    lines = comparator.core(comparator.Sizes(stop_width=16.0), 0).splitlines()
+
+    def line(name):
+        return next(text for text in lines if text.startswith(f"{name} "))
+
+    assert line("xtail").split()[1:4] == ["source", "clock_buffered", "tail_bottom"]
+    assert line("xstop").split()[1:4] == ["tail_bottom", "running", "vss"]
+    assert {line("xstop_nor_na").split()[2], line("xstop_nor_nb").split()[2]} == {"xp", "xn"}
+    assert line("xstop_nor_pb").split()[1] == "running" and line("xstop_nor_pa").split()[3] == "vdd_logic"
+
+
+def test_wiring_splits_routed_and_local_nets():
+    lines = comparator.wiring(comparator.Sizes(wiring_cap=2.0, local_wiring_cap=0.5))
+    assert "cwire_clock_buffered clock_buffered vss 2f" in lines
+    assert "cwire_xp_bar xp_bar vss 0.5f" in lines
+    assert "cwire_pulse_chain2 pulse_chain2 vss 0.5f" in lines
+    assert "cwire_plate_pulse plate_pulse vss 4f" in lines
+    assert not any("running" in text for text in lines)
+    stopped = comparator.wiring(comparator.Sizes(stop_width=16.0))
+    assert any(text.startswith("cwire_running running ") for text in stopped)
 
 
 def test_banks_can_sit_on_dp_and_dn():
@@ -204,7 +256,7 @@ def test_banks_can_sit_on_dp_and_dn():
         comparator.core(comparator.Sizes(bank_node="nokit"), code=0)
 
 
-CLOCK_NETS = {"clk", "clock_bar", "clock_buffered", "pulse_delayed", "pulse_bar"}
+CLOCK_NETS = {"clk", "clock_bar", "clock_buffered", "pulse_delayed", "pulse_bar", "plate_pulse"}
 
 
 def clock_loads(text):
@@ -361,3 +413,57 @@ def test_area_estimate_against_a_hand_value():
     assert area["capacitors_um2"] == pytest.approx(capacitors)
     assert area["total_um2"] == pytest.approx((devices + capacitors) * 4 / 3)
     assert 150 < area["width_um"] < 400
+
+
+def test_noise_error_against_a_hand_value():
+    # 3.09 * 0.3 mV * sqrt(pi / 2 / 9) = 0.3873 mV
+    assert sizing.noise_error_mv(300.0, 9) == pytest.approx(0.3873, rel=1e-3)
+    assert sizing.noise_error_mv(300.0, 1) == pytest.approx(3 * sizing.noise_error_mv(300.0, 9))
+
+
+@pytest.mark.parametrize("noise, count", [(0.0, 9), (-300.0, 9), (300.0, 0), (300.0, 8)])
+def test_noise_error_refuses_bad_arguments(noise, count):
+    with pytest.raises(sizing.SizingError):
+        sizing.noise_error_mv(noise, count)
+
+
+def test_majority_count_is_the_least_odd_count_that_closes_the_budget():
+    # with 0.7 mV of step, 0.05 mV of DNL and 286 uV of noise, 0.25 mV is left: 19 leaves 0.2537, 21 leaves 0.2413
+    assert sizing.noise_error_mv(286.0, 19) > 0.25 > sizing.noise_error_mv(286.0, 21)
+    assert sizing.majority_count(0.7, 0.05, 286.0, 1.0) == 21
+    assert sizing.majority_count(0.7, 0.05, 286.0, 1.0, largest=19) is None
+    assert sizing.majority_count(0.96, 0.05, 286.0, 1.0) is None
+
+
+def trim_row(steps):
+    row = {f"step_{index}_positive_mv": value for index, value in enumerate(steps)}
+    row["mean_step_mv"] = 0.5
+    return row
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ([0.5, 0.62], [0.5, 0.45], "tt step 1 positive"),
+    ([0.5, 0.45], [0.5, 0.62], "ff_hot step 1 positive"),
+])
+def test_step_budget_takes_the_largest_dnl_in_both_orders(first, second, expected):
+    found = sizing.step_budget({"tt": trim_row(first), "ff_hot": trim_row(second)}, 0.62, 286.0)
+    assert found["dnl"][0] == expected
+    assert found["dnl"][1] == pytest.approx(0.12)
+    assert found["count"] == sizing.majority_count(0.62, 0.12, 286.0, 1.0)
+    assert found["target_mv"] == sizing.STEP_RAISED_MV
+
+
+def test_step_target_stays_at_the_plan_where_no_count_closes_the_budget():
+    found = sizing.step_budget({"ff_hot": trim_row([0.5, 0.74])}, 0.74, 900.0)
+    assert found["count"] is None
+    assert found["target_mv"] == sizing.STEP_PLAN_MV
+    # a step above the raised target keeps the plan's target even where a count closes the budget
+    assert sizing.step_budget({"ff_hot": trim_row([0.5, 0.5])}, 0.8, 100.0)["target_mv"] == sizing.STEP_PLAN_MV
+
+
+def test_changes_list_the_sizes_that_differ():
+    before = comparator.Sizes()
+    after = before.with_values(tail_width=12.0, plate_drive="gate")
+    assert sizing.changes(before, after) == [("tail_width", before.tail_width, 12.0),
+                                             ("plate_drive", "line", "gate")]
+    assert sizing.changes(before, before) == []

@@ -33,6 +33,11 @@ SKEW = 0.9
 # are more than half the supply apart.
 READ_BEFORE_END = 20e-12
 
+# A trial that has not resolved is run once more this far above its input. Within about 20 nV of a trip point the
+# latch at ss_cold takes longer than LONG_EVALUATION to resolve, and 1 uV above it about 3.3 ns, far below the
+# bisections' final width. A trial that has not resolved after the nudge still stops the run.
+NUDGE = 1e-6
+
 
 @dataclass(frozen=True)
 class Sizes:
@@ -46,12 +51,12 @@ class Sizes:
     stacked_width: float = 6.0
     stacked_length: float = 0.15
     drain_reset_width: float = 1.0
-    inner_equalizer_width: float = 4.0
+    inner_equalizer_width: float = 2.0
     inner_equalizer_n_width: float = 8.0
     reset_width: float = 1.0
     outer_equalizer_width: float = 2.0
-    latch_tail_width: float = 6.0
-    latch_p_width: float = 6.0
+    latch_tail_width: float = 4.0
+    latch_p_width: float = 4.0
     latch_n_width: float = 1.0
     latch_n_length: float = 0.15
     latch_reset_width: float = 1.0
@@ -59,12 +64,12 @@ class Sizes:
     clock_first_p_width: float = 6.0
     clock_second_n_width: float = 4.0
     clock_second_p_width: float = 8.0
-    drive_inverter_n_width: float = 2.0
-    drive_inverter_p_width: float = 4.0
-    drive_buffer_n_width: float = 2.0
-    drive_buffer_p_width: float = 4.0
-    output_n_width: float = 3.0
-    output_p_width: float = 8.0
+    drive_inverter_n_width: float = 0.84
+    drive_inverter_p_width: float = 1.68
+    drive_buffer_n_width: float = 0.42
+    drive_buffer_p_width: float = 0.84
+    output_n_width: float = 1.5
+    output_p_width: float = 4.0
     hold_n_width: float = 0.42
     hold_p_width: float = 0.42
     hold_length: float = 0.5
@@ -75,12 +80,20 @@ class Sizes:
     plate_gate_n_width: float = 0.42
     plate_gate_p_width: float = 0.42
     plate_gate_length: float = 0.15
-    unit_cap: float = 0.75
+    unit_cap: float = 0.77
     unit_plate_cap: float = 0.45
     switch_width: float = 0.42
     switch_length: float = 0.15
     reset_share: float = 0.125
+    plate_drive: str = "line"
+    line_from_bit: int = 3
+    pulse_driver_n_width: float = 0.84
+    pulse_driver_p_width: float = 1.68
+    stop_width: float = 0.0
+    stop_gate_n_width: float = 0.42
+    stop_gate_p_width: float = 0.84
     wiring_cap: float = 2.0
+    local_wiring_cap: float = 0.5
     bank_top_cap: float = 2.2
     load_cap: float = 25.0
     bank_node: str = "drain"
@@ -129,8 +142,11 @@ def bank(side, node, code, sizes):
     """One six-bit trim bank on node, bit k selected when bit k of code is set.
 
     The static gate of a selected bit's switch is the decode output, here the logic supply, and of a deselected bit
-    vss. The reset fingers of each bit take (decode OR pulse) from a NAND of the inverted decode output and the
-    inverted pulse, so a deselected plate returns to vss once a cycle and a selected bit keeps all its fingers on."""
+    vss. With the line drive the reset fingers of bits from line_from_bit up take the plate-reset pulse straight from
+    one line, and the lower bits' reset fingers take (decode OR pulse) from a NAND of the inverted decode output and
+    the inverted pulse. With the gate drive every bit has that NAND. Either way a deselected plate returns to vss once
+    a cycle and a selected bit keeps its plate on vss. A selected bit on the line has its reset fingers off during the
+    evaluation, so the line only suits bits whose other fingers are most of the bit."""
     lines = []
     for bit in range(BITS):
         weight = 2 ** bit
@@ -139,11 +155,14 @@ def bank(side, node, code, sizes):
         lines.append(f"cunit_{side}{bit} {node} {plate} {weight * sizes.unit_cap:g}f")
         lines.append(f"cplate_{side}{bit} {plate} vss {weight * sizes.unit_plate_cap:g}f")
         fingers = reset_fingers(sizes, bit)
-        gate = f"plate_gate_{side}{bit}"
-        decode_bar = "vss" if selected else "vdd_plate"
-        lines += nand(f"plate_nand_{side}{bit}", decode_bar, "pulse_bar", gate, sizes.plate_gate_n_width,
-                      sizes.plate_gate_p_width, "vdd_plate", sizes.plate_gate_length)
-        lines.append(f"cwire_{gate} {gate} vss {sizes.wiring_cap:g}f")
+        if sizes.plate_drive == "line" and bit >= sizes.line_from_bit and weight > fingers:
+            gate = "plate_pulse"
+        else:
+            gate = f"plate_gate_{side}{bit}"
+            decode_bar = "vss" if selected else "vdd_plate"
+            lines += nand(f"plate_nand_{side}{bit}", decode_bar, "pulse_bar", gate, sizes.plate_gate_n_width,
+                          sizes.plate_gate_p_width, "vdd_plate", sizes.plate_gate_length)
+            lines.append(f"cwire_{gate} {gate} vss {sizes.wiring_cap:g}f")
         lines.append(switch(f"switch_{side}{bit}_reset", plate, gate, sizes.switch_width, sizes.switch_length, fingers))
         if weight > fingers:
             level = "vdd_logic" if selected else "vss"
@@ -168,14 +187,22 @@ def pulse(sizes):
         previous = node
     lines += nand("pulse_nand", "clock_bar", "pulse_delayed", "pulse_bar", 2 * sizes.pulse_n_width,
                   sizes.pulse_p_width, "vdd_plate")
+    if sizes.plate_drive == "line":
+        lines += inverter("pulse_driver", "pulse_bar", "plate_pulse", sizes.pulse_driver_n_width,
+                          sizes.pulse_driver_p_width, "vdd_plate")
+    elif sizes.plate_drive != "gate":
+        raise ValueError(f"plate_drive must be line or gate, not {sizes.plate_drive!r}")
     return lines
 
 
 def preamp(sizes):
     """Tail, input pair on the integrating drains, stacked cross-coupled pair, resets and equalizers."""
     s = sizes
+    tail_bottom = "tail_bottom" if s.stop_width else "vss"
     return [
-        device("tail", "source", "clock_buffered", "vss", "vss", NFET, s.tail_width, 0.15, s.tail_fingers),
+        device("tail", "source", "clock_buffered", tail_bottom, "vss", NFET, s.tail_width, 0.15, s.tail_fingers),
+    ] + ([device("stop", "tail_bottom", "running", "vss", "vss", NFET, s.stop_width, 0.15, s.tail_fingers)]
+         if s.stop_width else []) + [
         device("input_p", "drain_p", "inp", "source", "vss", NFET, s.input_width, s.input_length, s.input_fingers),
         device("input_n", "drain_n", "inn", "source", "vss", NFET, s.input_width, s.input_length, s.input_fingers),
         device("stacked_p", "dp", "dn", "drain_p", "vss", NFET, s.stacked_width, s.stacked_length, 2),
@@ -190,6 +217,18 @@ def preamp(sizes):
         device("reset_n", "dn", "clock_buffered", "vdd_preamp", "vdd_preamp", PFET, s.reset_width),
         device("outer_equalizer", "dp", "clock_buffered", "dn", "vdd_preamp", PFET, s.outer_equalizer_width),
     ]
+
+
+def stop(sizes):
+    """NOR of the latch outputs on the series tail device's gate, high through the reset and falling once the latch
+    has decided, so that the input drains and dp and dn stop falling."""
+    s = sizes
+    if not s.stop_width:
+        return []
+    return [device("stop_nor_pa", "stop_middle", "xp", "vdd_logic", "vdd_logic", PFET, s.stop_gate_p_width),
+            device("stop_nor_pb", "running", "xn", "stop_middle", "vdd_logic", PFET, s.stop_gate_p_width),
+            device("stop_nor_na", "running", "xp", "vss", "vss", NFET, s.stop_gate_n_width),
+            device("stop_nor_nb", "running", "xn", "vss", "vss", NFET, s.stop_gate_n_width)]
 
 
 def latch(sizes):
@@ -229,9 +268,25 @@ def set_reset(sizes):
     return lines
 
 
-WIRED = ["clock_bar", "clock_buffered", "source", "drain_p", "drain_n", "dp", "dn", "latch_middle_p",
-         "latch_middle_n", "xp", "xn", "xp_bar", "xn_bar", "xp_buffered", "xn_buffered", "pulse_delayed",
-         "pulse_bar"]
+ROUTED = ["clock_bar", "clock_buffered", "source", "drain_p", "drain_n", "dp", "dn", "xp", "xn", "pulse_bar"]
+LOCAL = ["latch_middle_p", "latch_middle_n", "xp_bar", "xn_bar", "xp_buffered", "xn_buffered", "pulse_delayed"]
+
+
+def wiring(sizes):
+    """Estimated wiring on each inner node.
+
+    Nets that run between stages carry wiring_cap, and nets that stay inside one stage carry local_wiring_cap. The
+    plate-reset line runs along both banks and carries wiring_cap for each, and the stop line runs from the latch to
+    the tail."""
+    s = sizes
+    routed = list(ROUTED) + (["running"] if s.stop_width else [])
+    local = list(LOCAL) + [f"pulse_chain{stage}" for stage in range(1, s.pulse_stages)]
+    local += ["tail_bottom"] if s.stop_width else []
+    lines = [f"cwire_{node} {node} vss {s.wiring_cap:g}f" for node in routed]
+    lines += [f"cwire_{node} {node} vss {s.local_wiring_cap:g}f" for node in local]
+    if s.plate_drive == "line":
+        lines.append(f"cwire_plate_pulse plate_pulse vss {2 * s.wiring_cap:g}f")
+    return lines
 
 
 def bank_nodes(sizes):
@@ -261,9 +316,9 @@ def core(sizes, code=0, name="core"):
     lines.append(f"cbank_top_n {top_n} vss {s.bank_top_cap:g}f")
 
     lines += latch(s)
+    lines += stop(s)
     lines += set_reset(s)
-    chain = [f"pulse_chain{stage}" for stage in range(1, s.pulse_stages)]
-    lines += [f"cwire_{node} {node} vss {s.wiring_cap:g}f" for node in WIRED + chain]
+    lines += wiring(s)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -320,21 +375,44 @@ end
 """
 
 
+def trial(reads, supply, stop=None):
+    """Control lines of one bisection trial of one or more copies at once, each read as (copy, name, middle, bias).
+
+    The transient runs the two cycles of trial_clock. A copy whose latch outputs are less than half the supply apart
+    at the read has its input, middle, raised by NUDGE, and the transient runs again for all copies. The second read
+    stops the run if any copy is still unresolved, so no unresolved trial reads as a decision. Each copy's sign is
+    left in its name."""
+    stop = TRIAL_STOP if stop is None else stop
+    at = stop - READ_BEFORE_END
+    lines = [f"  tran {TRIAL_STEP:g} {stop:g}", "  let retry = 0"]
+    for copy, name, middle, bias in reads:
+        lines += [f"  let {name}_difference = v(xp_{copy}) - v(xn_{copy})",
+                  f"  meas tran {name} find {name}_difference at={at:g}",
+                  f"  if abs({name}) < {supply / 2:g}",
+                  f"    let {middle} = {middle} + {NUDGE:g}",
+                  f"    alter {bias} dc = {middle}",
+                  "    let retry = 1",
+                  "  end"]
+    lines += ["  if retry > 0", "    destroy", f"    tran {TRIAL_STEP:g} {stop:g}"]
+    for copy, name, middle, bias in reads:
+        lines += ["    " + line for line in resolved_read(copy, at, supply, name).splitlines()]
+    lines.append("  end")
+    return "\n".join(lines) + "\n"
+
+
 def bisection(copy, supply, steps, span, name="trip", bias="vtrip"):
     """Control lines that leave the trip point of one copy, in volts, in low and high, and print it as name_mv.
 
     A trial runs the two cycles of trial_clock from the operating point, and the deck's clock has to be that one. The
-    trial is decided by the sign of the latch outputs at the
-    end of that evaluation, and stops the run if they are less than half the supply apart. The search starts from
-    an interval that is not centred on zero, so that no trial of a symmetric probe sits exactly on its trip point."""
-    stop = TRIAL_STOP
+    trial is decided by the sign of the latch outputs at the end of that evaluation, once they are more than half the
+    supply apart (trial). The search starts from an interval that is not centred on zero, so that no trial of a
+    symmetric probe sits exactly on its trip point."""
     return f"""let low = {-SKEW * span}
 let high = {span}
 repeat {steps}
   let middle = (low + high) / 2
   alter {bias} dc = middle
-  tran {TRIAL_STEP:g} {stop:g}
-{resolved_read(copy, stop - READ_BEFORE_END, supply)}  if latch > 0
+{trial([(copy, "latch", "middle", bias)], supply)}  if latch > 0
     let high = middle
   else
     let low = middle
@@ -686,6 +764,13 @@ TAU_FIGURES = ["metastable_mv", "imbalance_mv", "gm_us", "c_ff", "tau_ps"]
 
 
 PULSE_BITS = (0, BITS - 1)
+
+
+def reset_gates(sizes):
+    """Gate nets of the p bank's reset fingers at code zero, each once."""
+    if sizes.plate_drive == "line":
+        return [f"plate_gate_p{bit}" for bit in range(min(sizes.line_from_bit, BITS))] + ["plate_pulse"]
+    return [f"plate_gate_p{bit}" for bit in range(BITS)]
 PULSE_CYCLES = 6
 
 
@@ -708,6 +793,15 @@ def pulse_deck(sizes, corner, cycles=PULSE_CYCLES):
             plates.append(f"let plate{bit}_{cycle}_mv = 1e3 * plate{bit}_{cycle}")
             plates.append(f'echo "plate{bit}_{cycle}_mv = $&plate{bit}_{cycle}_mv"')
     plate_lines = "\n".join(plates)
+
+    # the margin is that of the reset gate that falls last
+    gates = reset_gates(sizes)
+    gate_lines = [f"meas tran gate_end_{gate} when v(xpulse.{gate})={half} fall=2" for gate in gates]
+    gate_lines.append(f"let gate_end = gate_end_{gates[0]}")
+    for gate in gates[1:]:
+        gate_lines += [f"if gate_end_{gate} > gate_end", f"  let gate_end = gate_end_{gate}", "end"]
+    gate_lines.append("let gate_margin_ps = 1e12 * (clock_rise - gate_end)")
+    gate_lines = "\n".join(gate_lines)
     lines.append(f"""
 .control
 set num_threads=1
@@ -716,10 +810,9 @@ meas tran clock_fall when v(clk)={half} fall=2
 meas tran clock_rise when v(clk)={half} rise=3
 meas tran pulse_start when v(xpulse.pulse_bar)={half} fall=2
 meas tran pulse_end when v(xpulse.pulse_bar)={half} rise=2
-meas tran gate_end when v(xpulse.plate_gate_p{BITS - 1})={half} fall=2
+{gate_lines}
 let start_ps = 1e12 * (pulse_start - clock_fall)
 let width_ps = 1e12 * (pulse_end - pulse_start)
-let gate_margin_ps = 1e12 * (clock_rise - gate_end)
 echo "start_ps = $&start_ps"
 echo "width_ps = $&width_ps"
 echo "gate_margin_ps = $&gate_margin_ps"

@@ -298,8 +298,9 @@ def direct_deck(sizes, samples, seed, corner, code=0, steps=13, span=0.03):
     """Trip points of many copies of the probe comparator, each drawing its own mismatch, printed as direct_K in volts.
 
     One bisection runs every copy in each trial, a transient over the probe's trial clock read just before its end,
-    and moves each copy's own interval by the sign of its latch. Any copy that has not resolved at the read stops
-    the run, and so does a trip point at either end of the search, which starts from -SKEW * span to span."""
+    and moves each copy's own interval by the sign of its latch. A copy that has not resolved at the read is tried
+    once more NUDGE above, and one still unresolved stops the run, and so does a trip point at either end of the
+    search, which starts from -SKEW * span to span."""
     samples = whole_number(samples, 1, "samples")
     steps = whole_number(steps, 1, "steps")
     positive(span, "span")
@@ -320,9 +321,8 @@ def direct_deck(sizes, samples, seed, corner, code=0, steps=13, span=0.03):
     control.append(f"repeat {steps}")
     control += [f"  let middle_{sample} = (low_{sample} + high_{sample}) / 2\n"
                 f"  alter vtrip_{sample} dc = middle_{sample}" for sample in copies]
-    control.append(f"  tran {comparator.TRIAL_STEP:g} {stop:g}")
-    control += [comparator.resolved_read(f"sample_{sample}", stop - comparator.READ_BEFORE_END, corner.vdd,
-                                         f"latch_{sample}").rstrip("\n") for sample in copies]
+    control.append(comparator.trial([(f"sample_{sample}", f"latch_{sample}", f"middle_{sample}", f"vtrip_{sample}")
+                                     for sample in copies], corner.vdd, stop).rstrip("\n"))
     control += [f"  if latch_{sample} > 0\n    let high_{sample} = middle_{sample}\n  else\n"
                 f"    let low_{sample} = middle_{sample}\n  end" for sample in copies]
     control += ["  destroy", "end"]

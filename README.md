@@ -2,7 +2,7 @@
 
 Katrim is a trimmable clocked comparator for the front end of a dithered, oversampled 1-bit ADC, and the Python library of analog layout primitives that the comparator is built from. It is drawn on SKY130 with only the nfet_01v8 and pfet_01v8 devices and runs from a 1.8 V supply. Every transistor is placed by one of the project's own generators, which call Magic's sky130 device generators and draw their own wiring. No kit cell or macro is copied.
 
-The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`) has settled the revised topology and the sizes that the comparator's schematic will take, and its report is `doc/sizing.md`. It meets the decision limit at ss_cold, the memory and monotonic-step targets and the coverage target on the probe comparator, and leaves power far above its limit for the next issue. The comparator itself and its benches are still open and are listed in `signoff/pending`.
+The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`) has settled the revised topology and the sizes that the comparator's schematic will take, and its report is `doc/sizing.md`. On the probe comparator it meets the decision limit at ss_cold and the memory, monotonic-step, step and coverage targets. Power stays more than twice its limit after three recorded attempts, and the report's budget at ff_hot shows where it goes, so the power row stays on the pending list with the best figure. The comparator itself and its benches are still open and are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -15,7 +15,7 @@ On a fresh machine two commands do all the set-up.
 
 `make` also runs `make checks`: the guard-ring rule on every test cell, and the capacitor ratio and bank DNL checks on the extracted capacitor arrays, which LVS cannot judge because it does not see metal fingers. Each ends with a PASS or FAIL line per cell and fails the make on a FAIL.
 
-`make sizing` reruns the sizing study. It is not part of `make`, because it takes about 20 minutes on eight cores (`make sizing JOBS=8`) and rewrites the committed `doc/sizing.md`, `doc/sizing_runs.json` and `katrim/sizing_result.toml`. `python -m katrim.sizing --report-only` writes the report and the result again from the committed figures. Its tests run with `make test`.
+`make sizing` reruns the sizing study. It is not part of `make`, because it takes about 16 minutes on eight cores (`make sizing JOBS=8`) and rewrites the committed `doc/sizing.md`, `doc/sizing_runs.json` and `katrim/sizing_result.toml`. `python -m katrim.sizing --report-only` writes the report and the result again from the committed figures. Its tests run with `make test`.
 
 `make` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` is signed off. While items of the specification are still on the pending list, the verdict is `SIGNOFF OPEN`.
 
@@ -51,11 +51,11 @@ The times below were taken on an 8-core machine, with the build limited to two w
 
 | step | time |
 |---|---|
-| `make test`, with the layouts and netlists it builds | 244 s |
+| `make test`, with the layouts and netlists it builds | 184 s |
 | build of the sixteen test cells and their netlists | 15 s |
 | `make checks` (guard-ring rule, extraction of the two arrays, ratio and bank DNL checks) | 38 s |
 | `signoff run` (lock, DRC, LVS, extraction, specification, the two faults) | 78 s |
 | whole `.ci/run`, package installs included, building on all eight cores as CI does | 395 s |
-| `make sizing JOBS=8`, not part of CI | 1163 s |
+| `make sizing JOBS=8`, not part of CI | 938 s |
 
 The last `signoff run` ended in `SIGNOFF OPEN`. The lock check passed, DRC, LVS and extraction passed on all sixteen cells, both faults were caught (a guard ring left open on one side by the guard-ring rule, and the MSB plate fingers lifted off their switch by the capacitor ratio check, while LVS still matched), and every row of the specification is open on a locked pending row because the comparator is not drawn yet.
