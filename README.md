@@ -55,7 +55,7 @@ The times below were taken on an 8-core machine, with the build limited to two w
 | build of the sixteen test cells and their netlists | 15 s |
 | `make checks` (guard-ring rule, extraction of the two arrays, ratio and bank DNL checks) | 38 s |
 | `signoff run` (lock, DRC, LVS, extraction, specification, the two faults) | 78 s |
-| whole `.ci/run`, package installs included, building on all eight cores as CI does | 395 s |
+| whole `.ci/run`, package installs included, building on all eight cores as CI does | 267 s |
 | `make sizing JOBS=8`, not part of CI | 938 s |
 
 The last `signoff run` ended in `SIGNOFF OPEN`. The lock check passed, DRC, LVS and extraction passed on all sixteen cells, both faults were caught (a guard ring left open on one side by the guard-ring rule, and the MSB plate fingers lifted off their switch by the capacitor ratio check, while LVS still matched), and every row of the specification is open on a locked pending row because the comparator is not drawn yet.
