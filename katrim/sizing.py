@@ -455,7 +455,7 @@ def step_budget(rows, step_mv, noise_uv):
     return found
 
 
-def attempt_rows(results, rows):
+def attempt_rows(results):
     """Power at ff_hot, line by line at the worse code, and the slowest decision at ss_cold of each attempt."""
     runs = results["runs"]
     found = {}
@@ -534,7 +534,7 @@ def summarise(results):
         "largest_step": largest_step, "least_step": least_step(trim_rows),
         "slowest": extreme({name: row["worst_decision_ps"] for name, row in rows.items()}),
         "noisiest": noisiest, "step": step_budget(rows, largest_step[1], noisiest[1]),
-        "attempts": attempt_rows(results, rows), "stop": stop_rows(results),
+        "attempts": attempt_rows(results), "stop": stop_rows(results),
         "fault": decision_ps(runs["fault_latch_tail_ss_cold"]),
         "budget": budget, "worst_budget": extreme(budget), "edges": edges,
         "edge_move_ps": max(edges.values()) - min(edges.values()),

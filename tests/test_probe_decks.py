@@ -46,7 +46,8 @@ def test_a_trial_on_the_trip_point_is_tried_again_a_nudge_above(tmp_path):
     # The first trial of the search sits at 4 mV, exactly on this latch's trip point, where its outputs stay apart by
     # nothing. The trial runs again 1 uV higher, resolves high, and the search goes on to the trip point.
     first = (-comparator.SKEW * 0.08 + 0.08) / 2
-    figures = spice.run(latch_deck(f"{HALF} * tanh((v(trip) - ({first!r})) * 1e7)"), tmp_path, comparator.TRIP_FIGURES)
+    deck = latch_deck(f"{HALF} * tanh((v(trip) - ({first!r})) * 1e7)")
+    figures = spice.run(deck, tmp_path, comparator.TRIP_FIGURES)
     assert figures["trip_mv"] == pytest.approx(1e3 * first, abs=figures["trip_width_uv"] * 1e-3)
 
 

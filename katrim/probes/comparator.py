@@ -375,16 +375,15 @@ end
 """
 
 
-def trial(reads, supply, stop=None):
+def trial(reads, supply):
     """Control lines of one bisection trial of one or more copies at once, each read as (copy, name, middle, bias).
 
     The transient runs the two cycles of trial_clock. A copy whose latch outputs are less than half the supply apart
     at the read has its input, middle, raised by NUDGE, and the transient runs again for all copies. The second read
     stops the run if any copy is still unresolved, so no unresolved trial reads as a decision. Each copy's sign is
     left in its name."""
-    stop = TRIAL_STOP if stop is None else stop
-    at = stop - READ_BEFORE_END
-    lines = [f"  tran {TRIAL_STEP:g} {stop:g}", "  let retry = 0"]
+    at = TRIAL_STOP - READ_BEFORE_END
+    lines = [f"  tran {TRIAL_STEP:g} {TRIAL_STOP:g}", "  let retry = 0"]
     for copy, name, middle, bias in reads:
         lines += [f"  let {name}_difference = v(xp_{copy}) - v(xn_{copy})",
                   f"  meas tran {name} find {name}_difference at={at:g}",
@@ -393,7 +392,7 @@ def trial(reads, supply, stop=None):
                   f"    alter {bias} dc = {middle}",
                   "    let retry = 1",
                   "  end"]
-    lines += ["  if retry > 0", "    destroy", f"    tran {TRIAL_STEP:g} {stop:g}"]
+    lines += ["  if retry > 0", "    destroy", f"    tran {TRIAL_STEP:g} {TRIAL_STOP:g}"]
     for copy, name, middle, bias in reads:
         lines += ["    " + line for line in resolved_read(copy, at, supply, name).splitlines()]
     lines.append("  end")
@@ -764,6 +763,7 @@ TAU_FIGURES = ["metastable_mv", "imbalance_mv", "gm_us", "c_ff", "tau_ps"]
 
 
 PULSE_BITS = (0, BITS - 1)
+PULSE_CYCLES = 6
 
 
 def reset_gates(sizes):
@@ -771,7 +771,6 @@ def reset_gates(sizes):
     if sizes.plate_drive == "line":
         return [f"plate_gate_p{bit}" for bit in range(min(sizes.line_from_bit, BITS))] + ["plate_pulse"]
     return [f"plate_gate_p{bit}" for bit in range(BITS)]
-PULSE_CYCLES = 6
 
 
 def pulse_deck(sizes, corner, cycles=PULSE_CYCLES):

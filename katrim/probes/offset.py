@@ -314,7 +314,6 @@ def direct_deck(sizes, samples, seed, corner, code=0, steps=13, span=0.03):
                   comparator.instance(f"sample_{sample}", sizes, f"v(trip_{sample})").rstrip("\n")]
 
     # bisection of every copy at once
-    stop = comparator.TRIAL_STOP
     lower = -comparator.SKEW * span
     control = [".control", "set num_threads=1"]
     control += [f"let low_{sample} = {lower:g}\nlet high_{sample} = {span:g}" for sample in copies]
@@ -322,7 +321,7 @@ def direct_deck(sizes, samples, seed, corner, code=0, steps=13, span=0.03):
     control += [f"  let middle_{sample} = (low_{sample} + high_{sample}) / 2\n"
                 f"  alter vtrip_{sample} dc = middle_{sample}" for sample in copies]
     control.append(comparator.trial([(f"sample_{sample}", f"latch_{sample}", f"middle_{sample}", f"vtrip_{sample}")
-                                     for sample in copies], corner.vdd, stop).rstrip("\n"))
+                                     for sample in copies], corner.vdd).rstrip("\n"))
     control += [f"  if latch_{sample} > 0\n    let high_{sample} = middle_{sample}\n  else\n"
                 f"    let low_{sample} = middle_{sample}\n  end" for sample in copies]
     control += ["  destroy", "end"]
