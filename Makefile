@@ -6,16 +6,62 @@ SIGNOFF_CONFIG = signoff/comparator.toml
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/schematic/%.spice,$(schematics))
 cells = $(shell $(PYTHON) -c 'from katrim.cells import TEST_CELLS; print(*TEST_CELLS)')
-banks = caparray_l0p5 caparray_l0p74
+banks = caparray_l0p5 caparray_l0p74 caparray_l1p525
+bank_cell = caparray_l1p525
 
-.PHONY: all layouts netlists signoff checks rings ratios test test-slow test-other sizing clean
+.PHONY: all layouts netlists comparator benches prelayout prelayout-figures signoff checks rings ratios test test-slow test-other sizing clean
 
 all: checks signoff
 
 layouts:
 	$(PYTHON) -m katrim.build --jobs $(JOBS)
 
-netlists: $(netlists)
+netlists: $(netlists) comparator
+
+# The comparator and its stages are netlisted for simulation, with the
+# diffusion areas of the kit's symbols, which netgen leaves out of LVS.
+# The symbols under xschem/ are found through the library path.
+comparator_sources = $(wildcard xschem/comparator/*.sch xschem/comparator/*.sym) xschem/$(bank_cell).sch xschem/$(bank_cell).sym
+xschem_batch = xschem -n -s -q -x --rcfile $(XSCHEMRC)
+library_path = append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
+
+comparator: build/schematic/comparator.spice
+
+build/schematic/comparator.spice: $(comparator_sources)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(xschem_batch) --tcl 'set top_is_subckt 1; set undo_type memory; $(library_path)' \
+	  -o $(CURDIR)/$(@D) -N $(@F) xschem/comparator/comparator.sch > build/schematic/comparator.xschem.txt 2>&1
+	@grep -q '^\.subckt comparator ' $@ || { echo "xschem wrote no subcircuit for comparator"; exit 1; }
+
+# The testbenches are netlisted into build/benches/, and sign-off holds
+# the committed decks in benches/ equal to them. Each deck keeps only the
+# top level, since sign-off supplies the comparator, and its first line,
+# which ngspice reads as the title, names the source in place of xschem's
+# absolute path.
+bench_decks = $(patsubst xschem/benches/%.sch,build/benches/%.spice,$(wildcard xschem/benches/*.sch))
+
+benches: $(bench_decks)
+
+build/benches/%.spice: xschem/benches/%.sch xschem/comparator/comparator.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(xschem_batch) --tcl 'set undo_type memory; $(library_path)' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $< > build/benches/$*.xschem.txt 2>&1
+	@grep -q '^\.control' $@ || { echo "xschem wrote no control block for $*"; exit 1; }
+	@grep -q '^\*\*\.ends$$' $@ || { echo "xschem wrote no end of the top level for $*"; exit 1; }
+	sed -i -n -e '1s|.*|* $* bench of the comparator, netlisted by xschem from $<|' -e '1,/^\*\*\.ends$$/p' $@
+	echo '.end' >> $@
+
+# The pre-layout netlist places the extracted capacitor array in each
+# trim bank, which the schematic cannot show, and its decision and power
+# figures are simulated by signoff on the same benches.
+prelayout: layouts netlists
+	signoff extract $(SIGNOFF_CONFIG) $(bank_cell)
+	$(PYTHON) -m katrim.prelayout build/schematic/comparator.spice build/extracted/$(bank_cell).spice \
+	  build/prelayout/comparator.spice
+
+prelayout-figures: prelayout benches
+	signoff sim $(SIGNOFF_CONFIG) decision power --schematic -j $(JOBS) --out build/prelayout/signoff \
+	  -D comparator_netlist=build/prelayout/comparator.spice
 
 # xschem in batch needs an existing ~/.xschem folder, and runs that
 # start together need the undo buffer in memory.
@@ -26,7 +72,7 @@ build/schematic/%.spice: xschem/%.sch
 	  -o $(CURDIR)/$(@D) -N $(@F) $< > build/schematic/$*.xschem.txt 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
-signoff: layouts netlists
+signoff: layouts netlists benches
 	signoff run $(SIGNOFF_CONFIG)
 
 # Every test cell has a guard ring, and its generator writes the device

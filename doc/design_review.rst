@@ -53,8 +53,12 @@ Findings of the plan review
        -63 at ss_cold. The slower is 5 % inside the 1000 ps limit and
        27 % over the 750 ps target before extraction (CR22).
        ``doc/sizing.md`` splits the decision at code zero by stage. The
-       decision row at every corner on the extracted netlist is not built
-       yet.
+       decision bench (``benches/decision.spice``) runs the comparator
+       with its clock buffer, output stage and 25 fF on each output at
+       codes zero and full scale of each sign. It gives 902.8 ps at
+       ss_cold on the schematic and 1021.4 ps on the pre-layout netlist,
+       which adds the extracted array (``doc/comparator.rst``). The row on
+       the extracted netlist waits for the layout.
    * - DR3
      - Noise was budgeted from the wrong term. The input pair's channel
        noise integrated onto dp and dn, about 4kT gamma/(A C), gives 590
@@ -81,8 +85,10 @@ Findings of the plan review
        that both drains see equal metal.
      - ``tests/test_extracted.py`` compares the extracted wiring and
        junction capacitance of drain_a and drain_b of pair_w4_l0p15 and
-       pair_w8_l0p5 within 1%. The decision and tau benches will carry
-       the trip-point bisection (not built yet).
+       pair_w8_l0p5 within 1%. The decision bench bisects its own trip
+       point at each code and applies the 1 mV about it
+       (``benches/decision.spice``, ``doc/comparator.rst``). The tau bench
+       is not built yet.
    * - DR5
      - Magic extracts no device from metal fingers and signoff refuses
        ideal capacitors, so LVS and the schematic cannot see the trim
@@ -93,9 +99,11 @@ Findings of the plan review
        array cell, and the MSB fault cuts the bit switch, which netgen
        sees.
      - ``make ratios`` in CI: the capacitor ratio check and the bank DNL
-       check on both extracted test arrays, with their tests. The
+       check on the extracted test arrays, with their tests. The
        ``msb_plate_stubs_lifted`` fault passes LVS and fails the ratio
-       check. The checks on the extracted comparator and the MSB switch
+       check. ``make prelayout`` places the extracted array in the
+       comparator's pre-layout netlist and refuses one whose ports differ
+       from the schematic's (``tests/test_prelayout.py``). The checks on the extracted comparator and the MSB switch
        fault are not built yet (CR15, row katrim:fault:msb_switch_open).
    * - DR6
      - Shrinking the latch tail pfets from 2 to 0.42 um adds 112 to 157 ps
@@ -105,7 +113,10 @@ Findings of the plan review
      - Name the tail devices in the schematic, keep the fault against the
        decision row, and add a goal on decision.t_dec_ps at the design
        target.
-     - The two latch-tail fault entries (not built yet).
+     - The schematic names the tail devices XMlatch_tail_p and
+       XMlatch_tail_n (``tests/test_comparator_schematic.py``). The two
+       latch-tail fault entries are not built yet (row
+       katrim:fault:latch_tail_shrunk).
    * - DR7
      - One switch a unit and the full noise and trim counts at five
        corners came to about 105 minutes of CI on two cores.
@@ -114,7 +125,9 @@ Findings of the plan review
        started near the previous code, and the first extracted netlist
        timed before the counts are fixed.
      - The CI log's time per step, kept in the README's verification
-       section at each landing.
+       section at each landing. The decision and power benches' times per
+       corner on the schematic and on the pre-layout netlist are in
+       ``doc/comparator.rst``.
    * - DR8
      - With 5 sigma a side and no systematic offset, losing bit 5 leaves
        2.46 sigma, so 40 samples catch the opened MSB switch with only
@@ -261,9 +274,10 @@ each stays on ``signoff/pending`` until it is built with its covering test.
        the load stays outside the NAND loop, and NAND and inverter are
        sized as a tapered chain. The decision time is taken at the later
        of the two outputs (DR13).
-     - The comparator schematic and the decision and power benches (rows
-       katrim:block:comparator_schematic, katrim:bench:overdrive_recovery
-       and katrim:bench:power).
+     - The decision and power benches load both outputs with 25 fF, and
+       the decision bench times the later output. Both rows are judged on
+       the comparator's schematic at every corner (``doc/comparator.rst``,
+       rows comparator:spec:decision and comparator:spec:power).
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -321,11 +335,10 @@ yet, and each stays on ``signoff/pending`` until it is.
        cross-coupled pair and a larger tail are weighed before the
        schematic is drawn, and the planned 2 fF of load margin on dp and
        dn is dropped.
-     - The sizing report's ss_cold budget with the output stage, the
-       decision bench timing the later output, and the decision row at
-       every corner (doc/sizing.md, rows
-       katrim:block:comparator_schematic and
-       katrim:bench:overdrive_recovery).
+     - The sizing report's ss_cold budget with the output stage, and the
+       decision bench, which times the later output. The ss_cold decision
+       takes 902.8 ps on the schematic and 1021.4 ps on the pre-layout
+       netlist (``doc/comparator.rst``, row comparator:spec:decision).
    * - DR14
      - The lines of the time budget added up to exactly 60 minutes before
        installation. A noise model fed with each sample's whole trim
@@ -348,8 +361,9 @@ yet, and each stays on ``signoff/pending`` until it is.
      - medium
      - Every line is carried in the power budget, and the preamp and clock
        path are sized with all of them in place.
-     - The sizing report's power estimate and the power row at every
-       corner (doc/sizing.md and row katrim:bench:power).
+     - The sizing report's power estimate, and the power bench with both
+       loads at every corner (``doc/sizing.md``, ``doc/comparator.rst``,
+       row comparator:spec:power).
    * - DR16
      - A zero-mean 6-bit dither (-32 to +31) on an offset code of +50
        clips on 18 of its 64 values and moves the mean code by 2.7 codes,
@@ -409,8 +423,9 @@ gives the new study's figure beside the first where the new study has one.
        most 0.019 mV at full code at ss_cold and ff_hot, about the 19 uV
        width at which its bisections end. In both studies the decision
        runs' repeated-sign copies decide correctly at every corner. The
-       decision bench is to repeat the sign too (row
-       katrim:bench:overdrive_recovery).
+       decision bench repeats the sign too and counts those cycles in its
+       wrong figure, which is 0 at every corner on the schematic and on
+       the pre-layout netlist (``doc/comparator.rst``).
    * - CR2
      - The decision row fails on the first sizing study's own figures, and
        the 978 ps that chose the candidate came from a bank of 0.15 fF
@@ -424,8 +439,10 @@ gives the new study's figure beside the first where the new study has one.
        900 ps at code zero and 951 ps at codes 63 and -63 at ss_cold, with
        the second evaluation two nanoseconds long. The slower is 5 % inside
        the 1000 ps limit (CR22).
-     - The decision row at every corner on the extracted netlist (rows
-       comparator:spec:decision and katrim:bench:overdrive_recovery).
+     - The decision bench gives 902.8 ps at ss_cold on the schematic and
+       1021.4 ps on the pre-layout netlist (``doc/comparator.rst``). The
+       row on the extracted netlist waits for the layout (row
+       comparator:spec:decision).
    * - CR3
      - At 1.98 V and 500 MHz, 300 uW pays for about 153 fF of full-swing
        charge a cycle. Clock, logic and output lines take 225 uW, the
@@ -438,8 +455,9 @@ gives the new study's figure beside the first where the new study has one.
        code, split by supply line in ``doc/sizing.md``. Reaching the limit
        needs a change of the plan or of the lock, which the sizing study
        cannot make, and the row stays a risk (DR24, CR21).
-     - The power row at every corner (rows comparator:spec:power and
-       katrim:bench:power).
+     - The power bench gives 569.5 uW at ff_hot on the schematic and
+       670.1 uW on the pre-layout netlist (``doc/comparator.rst``, row
+       comparator:spec:power).
    * - CR4
      - The first step exceeded the mean step at every corner, a DNL of +0.43
        to +0.69 at code 1, and the unit was set from a predicted step.
@@ -580,9 +598,13 @@ columns come from ``make checks`` on the folded array.
        unit runs give an effective unit of 344 to 360 aF. Its smallest
        range is 19.2 mV at ss_cold against a coverage target of 18.9 mV
        (CR25).
-     - trim_cover and the trim bench at ss_cold on the pre-layout netlist
-       (rows comparator:spec:trim_cover, katrim:bench:trim_transfer and
-       katrim:block:comparator_schematic).
+     - The comparator's pre-layout netlist places caparray_l1p525, drawn
+       for the study's 0.77 fF unit, whose plates carry 0.76 to 0.84 fF a
+       unit. Its decision bench puts the trip points at full code at
+       +23.91 and -23.92 mV at ss_cold, against the study's coverage need
+       of 19.2 mV (``doc/comparator.rst``). trim_cover and the trim bench
+       are not built yet (rows comparator:spec:trim_cover and
+       katrim:bench:trim_transfer).
    * - CR13
      - Magic extracts each switch finger as its own device, 63 a bank and
        126 a comparator, where the plan's time budget counted one device a
@@ -593,8 +615,11 @@ columns come from ``make checks`` on the folded array.
        writes one device a finger, which the project does not set. The
        benches are to be timed on the extracted netlist before their
        decision counts are fixed, as DR7 asks.
-     - The bench times recorded in doc/ (rows katrim:block:comparator_layout
-       and katrim:bench:trim_transfer).
+     - The decision and power benches are timed on the schematic and on
+       the pre-layout netlist, which holds the extracted array's 126
+       switch devices (``doc/comparator.rst``). The extracted comparator is
+       not timed yet (rows katrim:block:comparator_layout and
+       katrim:bench:trim_transfer).
    * - CR14
      - The array in one row, 75 um long, carried 4.77 fF from the top plate
        to vss, mostly from the open edge of its spine, against 2 fF of
@@ -607,9 +632,10 @@ columns come from ``make checks`` on the folded array.
        reports that load. The new sizing study puts 2.2 fF on each bank's
        top plate, on the input drains, besides the 2 fF of wiring on every
        inner node. The decision row is re-run on the comparator.
-     - ``make checks`` (bank DNL report), and the decision bench at ss_cold
-       (rows comparator:spec:decision and
-       katrim:block:comparator_schematic).
+     - ``make checks`` (bank DNL report). The array drawn for the 0.77 fF
+       unit carries 3.39 fF on its top plate besides its plates, and with
+       it the pre-layout netlist takes 1021.4 ps at ss_cold
+       (``doc/comparator.rst``, row comparator:spec:decision).
    * - CR15
      - Both checks run on the array cell. They do not see a top plate left
        off dp or dn, unequal banks (0.05 fF between dp and dn is about
@@ -650,9 +676,10 @@ columns come from ``make checks`` on the folded array.
      - The last finger of each run now has its own reset gate, on a track
        that reaches only that finger, and the figures above are with it.
        The timing of its gate belongs to the comparator.
-     - ``make checks``, and the plate drift and trim benches on the
-       comparator (rows katrim:block:comparator_schematic and
-       katrim:bench:trim_transfer).
+     - ``make checks``. The comparator's schematic gates the reset
+       fingers from the plate-reset pulse inside the reset phase
+       (``doc/comparator.rst``). The plate drift and trim benches on the
+       comparator are not built yet (row katrim:bench:trim_transfer).
    * - CR19
      - The ring side under the drains has no metal1, so the sources return
        through local interconnect along the row. Extraction without
@@ -703,8 +730,9 @@ last columns come from its committed runs.
        thesis. This departs from the statement of work's preamp outputs.
      - The placement runs of the sizing study: 900 ps at ss_cold at code
        zero with the banks on the drains against 1418 ps on dp and dn, and
-       a sensitivity spread of 1.98 against 3.06. The schematic takes the
-       drain placement (row katrim:block:comparator_schematic).
+       a sensitivity spread of 1.98 against 3.06. The comparator's
+       schematic puts both banks on the input drains, which
+       ``tests/test_comparator_schematic.py`` checks.
    * - DR18
      - The first sizing read each bisection trial 50 ps before the end of
        a one-cycle evaluation, before the latch had resolved at ss_cold,
@@ -719,9 +747,11 @@ last columns come from its committed runs.
      - ``tests/test_probe_decks.py`` runs the bisection on behavioural
        latches that resolve, never resolve, resolve only after the read
        and trip outside the search. Every trip point of the study comes
-       from it. The benches' bisection is not built yet (rows
-       katrim:bench:overdrive_recovery, katrim:bench:offset and
-       katrim:bench:trim_transfer).
+       from it. The decision bench bisects in its control block in the
+       same way, and ``tests/test_benches.py`` runs it on behavioural
+       comparators that resolve, never resolve, do not switch or are not
+       monotonic. The offset and trim benches are not built yet (rows
+       katrim:bench:offset and katrim:bench:trim_transfer).
    * - DR19
      - The decision time was taken from fixed outputs, right only while
        the falling output switches first. A NOR latch read 1303 ps against
@@ -765,7 +795,8 @@ last columns come from its committed runs.
      - The memory runs: at most 0.02 mV at every corner at code zero and
        at full code at ss_cold and ff_hot, and no wrong decision in either
        order or with the sign repeated. The decision bench's wrong count
-       is not built yet (row katrim:bench:overdrive_recovery).
+       is 0 at every corner on the schematic and on the pre-layout netlist
+       (``doc/comparator.rst``).
    * - DR22
      - Plate-reset fingers on the first clock inverter loaded it by the
        number of deselected bits, and the buffered clock edge moved from
@@ -810,8 +841,10 @@ last columns come from its committed runs.
        revised lock does.
      - ``tests/test_sizing.py`` picks the worse code with unequal values
        in both orders. The power runs give 842 uW at code zero against
-       808 uW at full code at ff_hot. The power bench is not built yet
-       (row katrim:bench:power).
+       808 uW at full code at ff_hot. The power bench runs code zero and
+       full scale of each sign and prints the worst. On the pre-layout
+       netlist at ff_hot full code is the worse by 6.4 uW
+       (``doc/comparator.rst``).
    * - DR26
      - 715 ps was the fastest combination before extraction, not one deck,
        and the power trades add 75 to 165 ps, so a latch-tail goal at the

@@ -250,7 +250,8 @@ Finger capacitor array
 ----------------------
 
 ``FingerCapArray(name, finger_length, spacing=0.14, finger_width=0.14,
-plate_fingers=2, edge_fingers=4, switch_width=0.42, switch_length=0.15)``
+plate_fingers=2, edge_fingers=4, switch_width=0.42, switch_length=0.15,
+reset_share=0.0)``
 draws the trim bank of one preamp output: six binary-weighted runs of
 metal2 finger units on one top plate, each run over its own nfet switch.
 
@@ -263,9 +264,15 @@ hang from a spine. Each gap between fingers looks down onto the unit's own
 piece, and the gap on the unit's left onto its run's drain track, which
 starts one spacing left of the run for that reason. Bit k is one run of
 2^k units over a switch of 2^k fingers, and its drain track is the plate
-net. The last finger of each run takes its gate from its own track, so
-that the bit can return its plate to vss while the clock is low. That
-track reaches only its finger, because it is driven on every cycle.
+net. The last fingers of each run take their gate from a reset track of
+their own, so that the bit can return its plate to vss while the clock is
+low. With ``reset_share`` at 0 each bit has one reset finger. A positive
+share gives bit k that share of its 2^k fingers, rounded half to even as
+Python's ``round`` does, and at least one, so the sizing study's share of
+0.125 gives 1, 1, 1, 1, 2 and 4 reset fingers to bits 0 to 5. Bit 0's
+only finger is always its reset finger, and it has no gate track. The
+reset track reaches only the reset fingers, because it is driven on every
+cycle.
 
 The MSB fills the lower row. Bits 1, 3, 4, 2 and 0 fill the upper row, in
 the order whose worst code step moves least under a linear gradient along
@@ -301,9 +308,12 @@ extraction style, 50 aF for each um of facing edge divided by the spacing
 plus 0.3 um. The two plate fingers give four sides of the finger length
 and four ends across one spacing, the three gaps inside the unit look
 down the finger length onto the piece, and the gap on its left onto the
-drain track. A finger length of 0.74 um gives 0.421 fF, the unit of the
-sizing study. The same coefficient gives 1.74 fF for six 5 um metal2
-fingers at 0.42 um, where a planning probe extracted 1.65 fF.
+drain track. A finger length of 0.74 um gives 0.421 fF.
+``length_for(unit_ff, spacing_um, width_um)`` returns the finger length
+on the 5 nm grid whose estimate is nearest a given unit, 1.525 um for the
+sizing study's unit of 0.77 fF. The same coefficient gives 1.74 fF for
+six 5 um metal2 fingers at 0.42 um, where a planning probe extracted
+1.65 fF.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -315,9 +325,9 @@ fingers at 0.42 um, where a planning probe extracted 1.65 fF.
    * - plate0 ... plate5
      - the drain track of each bit's switch, which is that bit's plate
    * - gate1 ... gate5
-     - the gate track of each bit's fingers other than its reset finger
+     - the gate track of each bit's fingers other than its reset fingers
    * - reset0 ... reset5
-     - the gate of each bit's reset finger (bit 0 has no other finger)
+     - the gate track of each bit's reset fingers (bit 0 has no other finger)
    * - dummy
      - the dummy ring, tied to a fixed net by the cell that places the array
    * - vss
@@ -332,8 +342,8 @@ caught by the two checks below, which stand in for LVS on the plates.
 Checks on the extracted array
 -----------------------------
 
-``make ratios`` extracts both arrays with ``signoff extract`` and runs two
-checks on each netlist.
+``make ratios`` extracts the three arrays with ``signoff extract`` and
+runs two checks on each netlist.
 
 ``katrim/checks/capacitor_ratio.py`` sums the extracted coupling from the
 top plate to each plate, takes the mean unit as their sum over 63, and
@@ -368,39 +378,49 @@ the steps from codes 0, 7, 15 and 31, against -0.012, +0.061, +0.052 and
 -0.049 from the network, and a mean step of 0.139 fF against 0.152 fF.
 ngspice also sees the switches' gate overlap and their junctions at bias.
 
-.. list-table:: Checks of the extracted arrays (``make checks`` on this landing)
+.. list-table:: Checks of the extracted arrays (``make checks`` on this landing, all three arrays)
    :header-rows: 1
 
    * - figure
      - caparray_l0p5
      - caparray_l0p74
+     - caparray_l1p525
    * - unit, extracted (fF)
      - 0.3164
      - 0.4211
+     - 0.7705
    * - unit from the sidewall formula (fF)
      - 0.3155
      - 0.4208
+     - 0.7697
    * - worst ratio DNL (step)
      - -0.0030
      - -0.0021
+     - -0.0008
    * - dummy ring to top (fF)
      - 0.381
      - 0.489
+     - 0.843
    * - dummy ring to a plate, largest (fF)
+     - 0.0144
      - 0.0144
      - 0.0144
    * - worst load DNL (step, code 11 to 12)
      - +0.140
      - +0.129
+     - +0.102
    * - mean load step (fF)
      - 0.0944
      - 0.1517
+     - 0.3882
    * - open plate load a unit (fF)
      - 0.746 to 0.822
      - 0.750 to 0.826
+     - 0.760 to 0.837
    * - top plate load besides its plates (fF)
      - 1.82
      - 2.20
+     - 3.39
 
 The open plate carries about 0.75 fF a unit: 0.30 fF of zero-bias drain
 junction, 0.14 fF inside the kit's device layout, and the rest wiring. The
@@ -409,6 +429,11 @@ the drawn bank's step is smaller than the sized one, and the top plate
 carries 2.2 fF where the sizing probe carried 2 fF of wiring on dp.
 Findings CR12 and CR14 of the design review follow this up in the
 comparator.
+
+caparray_l1p525 draws the sizing study's unit with its reset share. Its
+longer top fingers couple more to vss and to the dummy ring, so its top
+plate carries 3.39 fF besides its plates, where the sizing study's
+``bank_top_cap`` takes 2.2 fF.
 
 Balance of matched nets
 -----------------------
@@ -524,9 +549,10 @@ Test cells
 
 Each test cell has a layout from its generator and a schematic drawn apart
 in ``xschem/``. The areas are the figures of ``signoff run
-signoff/comparator.toml`` on this landing, where all sixteen passed DRC,
-LVS and extraction. The reset switch sets are larger than on the landing
-before, because their sources now drop onto a vdd track inside the ring.
+signoff/comparator.toml --only drc,lvs,pex`` on this landing, where all
+seventeen passed DRC, LVS and extraction. The reset switch sets are larger
+than on the landing before, because their sources now drop onto a vdd
+track inside the ring.
 
 .. list-table::
    :header-rows: 1
@@ -570,6 +596,10 @@ before, because their sources now drop onto a vdd track inside the ring.
    * - caparray_l0p74
      - capacitor array, 0.74 um fingers (0.421 fF unit), over its switches
      - 581.1
+   * - caparray_l1p525
+     - capacitor array, 1.525 um fingers (0.770 fF unit), over its switches
+       with a reset share of 0.125
+     - 658.3
    * - ring_nfet_m1
      - p-tap ring 1 um round one nfet switch finger of 0.42/0.15 um
      - 26.3

@@ -20,6 +20,7 @@ CELLS = [
     NfetSwitch("switch_w4_l0p15", width=1.0, length=0.15, fingers=4, reset_fingers=1),
     FingerCapArray("caparray_l0p5", finger_length=0.5),
     FingerCapArray("caparray_l0p74", finger_length=0.74),
+    FingerCapArray("caparray_l1p525", finger_length=1.525, reset_share=0.125),
     GuardRing("ring_nfet_m1", NfetSwitch("switch", width=0.42, length=0.15), margin=1.0),
     GuardRing("ring_nfet_m2", NfetSwitch("switch", width=2.0, length=0.15, fingers=2), margin=2.0),
     GuardRing("ring_pfet_m0p5", ResetSwitches("reset", width=0.42, length=0.15, count=1), margin=0.5),

@@ -28,8 +28,8 @@ def test_every_cell_keeps_its_devices_inside_their_rings(name):
     assert result.passed, "\n".join(result.lines)
 
 
-def test_there_are_two_banks():
-    assert len(BANKS) == 2
+def test_there_are_three_banks():
+    assert len(BANKS) == 3
 
 
 @pytest.mark.parametrize("name", BANKS)

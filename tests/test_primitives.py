@@ -127,6 +127,43 @@ def test_upper_row_order_moves_least_under_a_gradient():
         assert chosen <= gradient_error([lower, padded(roles, len(lower))])
 
 
+def test_reset_share_sets_each_bits_reset_fingers():
+    assert [FingerCapArray("caps", finger_length=0.74).reset_fingers(bit) for bit in range(BITS)] == [1] * BITS
+    cell = FingerCapArray("caps", finger_length=1.525, reset_share=0.125)
+    assert [cell.switch(bit).reset_fingers for bit in range(BITS)] == [1, 1, 1, 1, 2, 4]
+    assert cell.switch(0).gates == ("reset",)
+    assert cell.gates == ("reset0",) + tuple(f"{gate}{bit}" for bit in range(1, BITS) for gate in ("gate", "reset"))
+    assert "gate0" not in cell.ports
+
+
+@pytest.mark.parametrize("share", [-0.125, 1.5, float("nan"), "0.125", True])
+def test_garbled_reset_share_is_rejected(share):
+    with pytest.raises(SizeError):
+        FingerCapArray("caps", finger_length=1.525, reset_share=share)
+
+
+def test_reset_tracks_reach_only_their_fingers(tmp_path):
+    cell = FingerCapArray("caps", finger_length=1.525, reset_share=0.125)
+    canvas = cell.draw(draw_devices(cell.devices(), tmp_path))
+    ports = {name: box for name, _, box in canvas.ports}
+    vias = [box for layer, box in canvas.shapes if layer == "via1"]
+
+    def landed(track):
+        return sorted(box.center_x for box in vias
+                      if box.center_y == track.center_y and track.x0 <= box.center_x <= track.x1)
+
+    for bit in range(BITS):
+        fingers = sorted((placed for placed in canvas.instances if f"_bit{bit}_" in placed.name),
+                         key=lambda placed: placed.gate.center_x)
+        resets = fingers[-cell.reset_fingers(bit):]
+        track = ports[f"reset{bit}"]
+        assert landed(track) == [placed.gate.center_x for placed in resets]
+        assert (track.x0, track.x1) == (resets[0].body.x0, resets[-1].body.x1)
+        if bit:
+            others = fingers[:-cell.reset_fingers(bit)]
+            assert landed(ports[f"gate{bit}"]) == [placed.gate.center_x for placed in others]
+
+
 def test_padding_fails_when_a_row_does_not_fit():
     with pytest.raises(LayoutError):
         padded(["dummy", "top", 0, "top", "dummy"], 4)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from . import magic
 from .guard_ring import draw_ring
-from .magic import Box, Canvas, LayoutError, column, row
+from .magic import Box, Canvas, LayoutError, SizeError, column, row
 from .nfet_switch import NfetSwitch
 
 BITS = 6
@@ -116,6 +116,11 @@ class FingerCapArray:
     edge fingers on the top plate. Dummy fingers on the net dummy flank the
     outer top fingers and join a ring round both rows, kept well clear of
     the plates.
+
+    The last fingers of each switch take their gate from a reset track of
+    their own, one finger a bit with reset_share at 0. A positive share
+    gives bit k share times 2^k of them, rounded half to even as the sizing
+    study rounds, and at least one.
     """
 
     name: str
@@ -126,6 +131,7 @@ class FingerCapArray:
     edge_fingers: int = 4
     switch_width: float = 0.42
     switch_length: float = 0.15
+    reset_share: float = 0.0
 
     def __post_init__(self):
         Canvas(self.name)
@@ -134,6 +140,9 @@ class FingerCapArray:
         magic.units(self.finger_width, "finger width", 0.14)
         magic.count(self.plate_fingers, "plate fingers a unit")
         magic.count(self.edge_fingers, "edge fingers between runs", minimum=2)
+        share = self.reset_share
+        if isinstance(share, bool) or not isinstance(share, (int, float)) or not 0 <= share <= 1:
+            raise SizeError(f"reset share must be a fraction from 0 to 1, not {share!r}")
         self.device()
 
     @property
@@ -148,10 +157,14 @@ class FingerCapArray:
     def ports(self):
         return ("top",) + self.plates + self.gates + ("dummy", "vss")
 
+    def reset_fingers(self, bit):
+        """Fingers of bit k on its reset track: share times 2^k, rounded half to even, and at least one."""
+        return max(1, round(self.reset_share * 2 ** bit))
+
     def switch(self, bit):
-        """Bit k's switch: 2^k unit fingers, the last of which resets the plate on its own gate."""
+        """Bit k's switch of 2^k unit fingers, whose last reset_fingers(k) reset the plate on their own gate."""
         return NfetSwitch(f"switch{bit}", self.switch_width, self.switch_length, fingers=2 ** bit,
-                          reset_fingers=1)
+                          reset_fingers=self.reset_fingers(bit))
 
     def device(self):
         return self.switch(0).device()

@@ -2,7 +2,7 @@
 
 Katrim is a trimmable clocked comparator for the front end of a dithered, oversampled 1-bit ADC, and the Python library of analog layout primitives that the comparator is built from. It is drawn on SKY130 with only the nfet_01v8 and pfet_01v8 devices and runs from a 1.8 V supply. Every transistor is placed by one of the project's own generators, which call Magic's sky130 device generators and draw their own wiring. No kit cell or macro is copied.
 
-The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`) has settled the revised topology and the sizes that the comparator's schematic will take, and its report is `doc/sizing.md`. On the probe comparator it meets the decision limit at ss_cold and the memory, monotonic-step, step and coverage targets. Power stays more than twice its limit after three recorded attempts, and the report's budget at ff_hot shows where it goes, so the power row stays on the pending list with the best figure. The comparator itself and its benches are still open and are listed in `signoff/pending`.
+The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`, `doc/sizing.md`) settled the revised topology and its sizes. The comparator's schematic is drawn from them in xschem, stage by stage, and the decision and power benches run on it at every corner (`doc/comparator.rst`). On the schematic the decision rows are met. Power is more than its limit at every corner, and the pre-layout netlist, which adds the extracted capacitor array, misses the decision limit at ss_cold by 21 ps. The layout and the other benches are still open and are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -15,6 +15,8 @@ On a fresh machine two commands do all the set-up.
 
 `make` also runs `make checks`: the guard-ring rule on every test cell, and the capacitor ratio and bank DNL checks on the extracted capacitor arrays, which LVS cannot judge because it does not see metal fingers. Each ends with a PASS or FAIL line per cell and fails the make on a FAIL.
 
+`make prelayout` writes the comparator's pre-layout netlist, the schematic with the extracted capacitor array in each trim bank, and `make prelayout-figures JOBS=N` runs the decision and power benches on it at every corner with `signoff sim`.
+
 `make sizing` reruns the sizing study. It is not part of `make`, because it takes about 16 minutes on eight cores (`make sizing JOBS=8`) and rewrites the committed `doc/sizing.md`, `doc/sizing_runs.json` and `katrim/sizing_result.toml`. `python -m katrim.sizing --report-only` writes the report and the result again from the committed figures. Its tests run with `make test`.
 
 `make` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` is signed off. While items of the specification are still on the pending list, the verdict is `SIGNOFF OPEN`.
@@ -25,7 +27,7 @@ On a fresh machine two commands do all the set-up.
 |---|---|
 | `signoff` | the project's sign-off command: DRC, LVS, extraction and the specification's rows (`signoff help`) |
 | Magic | device generation and layout, through its sky130 device generators |
-| xschem | the schematics, netlisted in batch for LVS |
+| xschem | the schematics and testbenches, netlisted in batch for LVS, for simulation and as the bench decks |
 | Netgen, KLayout | called by `signoff` for LVS and DRC |
 | ngspice | simulation of benches and of the tests' small decks |
 | the sky130A kit | found under `$PDK_ROOT` (default /opt/pdk) |
@@ -37,13 +39,13 @@ On a fresh machine two commands do all the set-up.
 
 | folder | contents |
 |---|---|
-| katrim/ | the Python package: primitives, the list of test cells, the build driver, checks, the sizing study and its probe decks |
-| xschem/ | schematics of the test cells |
-| benches/ | ngspice decks (none yet) |
+| katrim/ | the Python package: primitives, the list of test cells, the build driver, checks, the sizing study and its probe decks, and the pre-layout netlist |
+| xschem/ | schematics of the test cells, the comparator's stages and symbols in comparator/, and the testbenches in benches/ |
+| benches/ | the decision and power decks, netlisted by xschem and committed |
 | signoff/ | comparator.toml, the copied limits and the pending list |
 | studies/ | probe decks and scripts behind design-review findings |
 | tests/ | pytest tests, with cases/ written here, fixtures/ taken from elsewhere and faults/ |
-| doc/ | primitives manual, sizing report and the design review table |
+| doc/ | primitives manual, comparator schematic and benches, sizing report and the design review table |
 
 ## Verification
 
