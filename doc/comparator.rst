@@ -117,10 +117,12 @@ name.
 
 The schematic departs from the sizing study in three places.
 
-- The input pair has eight fingers of 3 um a device, where the study took
-  six of 4 um. The common-centroid generator places each device's fingers
-  in two rows at equal mean positions, which four fingers a row
-  (ABBAABBA over BAABBAAB) allow and three do not.
+- The input pair has four fingers of 6 um a device, in the
+  common-centroid generator's rows ABBA over BAAB, where the study took
+  six of 4 um. The generator places each device's fingers in two rows at
+  equal mean positions, which three fingers a row do not allow. Of the
+  finger counts that it places, four gave the fastest decision (see
+  Results).
 - The decoder's gates are drawn at the sizes above. The study tied each
   switch gate to a supply, and the gates only switch when the code
   changes.
@@ -253,40 +255,40 @@ are in ps, trip points in mV and power in uW.
      - trip at +63
      - trip at -63
    * - tt
-     - 478.1
+     - 470.9
      - 0
-     - 531.9
+     - 519.0
      - 0
-     - 32.44
-     - -32.46
+     - 32.82
+     - -32.83
    * - ss_hot
-     - 728.4
+     - 712.9
      - 0
-     - 837.0
+     - 811.4
      - 0
-     - 24.73
-     - -24.74
+     - 25.17
+     - -25.15
    * - ss_cold
-     - 902.8
+     - 867.0
      - 0
-     - 1021.4
+     - 960.7
      - 0
      - 23.91
      - -23.92
    * - ff_hot
-     - 346.1
+     - 343.8
      - 0
-     - 390.4
+     - 385.6
      - 0
-     - 40.94
-     - -40.96
+     - 41.80
+     - -41.81
    * - ff_cold
-     - 322.8
+     - 319.9
      - 0
-     - 355.9
+     - 351.2
      - 0
-     - 40.35
-     - -40.36
+     - 40.79
+     - -40.77
 
 The trip points are those of the pre-layout netlist. On the schematic
 every code trips at 0.011 mV, the middle of the search's last interval,
@@ -304,64 +306,110 @@ because the schematic has no plate capacitance.
      - pre-layout +63
      - pre-layout -63
    * - tt
-     - 419.1
-     - 410.5
-     - 410.5
-     - 481.2
-     - 489.2
-     - 489.3
+     - 421.2
+     - 412.6
+     - 412.6
+     - 483.3
+     - 491.3
+     - 491.3
    * - ss_hot
-     - 345.7
-     - 338.6
-     - 338.6
-     - 390.7
-     - 392.7
-     - 392.2
+     - 347.9
+     - 340.7
+     - 340.7
+     - 393.6
+     - 396.6
+     - 396.1
    * - ss_cold
-     - 306.3
-     - 299.3
-     - 299.3
-     - 332.8
-     - 330.9
-     - 330.5
+     - 309.7
+     - 302.7
+     - 302.7
+     - 337.1
+     - 335.3
+     - 334.9
    * - ff_hot
-     - 569.5
-     - 555.3
-     - 555.0
-     - 663.7
-     - 670.1
-     - 669.8
+     - 572.3
+     - 558.1
+     - 557.8
+     - 666.3
+     - 672.8
+     - 672.5
    * - ff_cold
-     - 504.9
-     - 494.5
-     - 494.5
-     - 584.9
-     - 597.2
-     - 597.2
+     - 506.7
+     - 496.3
+     - 496.3
+     - 586.6
+     - 598.9
+     - 599.0
 
 On the schematic, decision and decision_correct are met at every corner,
-the slowest decision being 902.8 ps at ss_cold. Power is missed at every
-corner, worst 569.5 uW at ff_hot, and its row stays on the pending list.
+the slowest decision being 867.0 ps at ss_cold. Power is missed at every
+corner, worst 572.3 uW at ff_hot, and its row stays on the pending list.
 
-On the pre-layout netlist the ss_cold decision takes 1021.4 ps at code
-+63, 1020.1 ps at -63 and 967.2 ps at code zero. The slower is over the
-1000 ps limit, before any wiring but the array's. The sizing study's
-probe, with ideal capacitors of 0.45 fF a unit to vss on each plate and
-2.2 fF on each top plate, took 985 ps with its wiring estimates. The
-drawn array of 1.525 um fingers carries 0.76 to 0.84 fF a unit on each
-plate and 3.39 fF on its top plate besides the plates, so the off-state
-load that each deselected unit puts on its input drain is larger than the
-study took. The row decision stays on the pending list for the layout
-with this figure. The trim ranges meet the study's coverage need of
-19.2 mV with 23.9 mV at ss_cold, and the mean step at ff_hot is 0.650 mV.
+On the pre-layout netlist the ss_cold decision takes 960.7 ps at code
++63, 959.4 ps at -63 and 912.1 ps at code zero, 4 % inside the 1000 ps
+limit. That netlist carries no wiring but the array's own, where the
+sizing study's probe carried 2 fF on each net between stages and took
+985 ps at full code, so the row on the extracted comparator is at risk.
+The trim range at full code is 23.9 mV at ss_cold, against the study's
+coverage need of 19.2 mV, and the mean step at ff_hot is 0.664 mV.
+
+Input pair fingers
+------------------
+
+The first pre-layout runs had the input pair in eight fingers of 3 um and
+took 1021.4 ps at ss_cold. The kit's models are binned on the width of one
+finger, so the finger count changes the model that the pair takes as well
+as its diffusion. The decision bench was run at ss_cold on copies of that
+pre-layout netlist in which only the input devices' finger count, or the
+array's top-plate capacitance to vss, was changed (``signoff sim
+signoff/comparator.toml decision --schematic --corner ss_cold`` with
+``-D comparator_netlist`` on each copy).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - input pair
+     - code 0 (ps)
+     - code +63 (ps)
+     - code -63 (ps)
+   * - 4 fingers of 6 um
+     - 912.1
+     - 960.7
+     - 959.4
+   * - 6 fingers of 4 um, the sizing study's
+     - 938.9
+     - 989.5
+     - 988.2
+   * - 8 fingers of 3 um
+     - 967.2
+     - 1021.4
+     - 1020.1
+   * - 12 fingers of 2 um
+     - 984.4
+     - 1038.4
+     - 1040.3
+   * - 8 fingers, top plate at the study's 2.2 fF
+     - 962.4
+     - 1014.7
+     - 1016.6
+   * - 6 fingers, top plate at the study's 2.2 fF
+     - 934.5
+     - 986.8
+     - 985.4
+
+The common-centroid generator places 4, 8 and 12 fingers, and the
+schematic takes 4. The drawn array's top plate, 3.39 fF besides its plates
+against the study's 2.2 fF, costs about 5 ps. The sizing study's offset
+runs used six fingers, and the offset of the four-finger pair is for the
+Monte Carlo benches to measure.
 
 Bench times
 -----------
 
 Design review DR7 asks for the time of each bench per corner on this
 netlist. The runs below each had a core of an 8-core machine, five at a
-time. The pre-layout runs shared the machine with a run of ``make test``,
-seven processes on eight cores.
+time, one bench and netlist after another (``signoff sim`` with ``-j 5``).
 
 .. list-table::
    :header-rows: 1
@@ -374,31 +422,31 @@ seven processes on eight cores.
      - ff_hot
      - ff_cold
    * - decision, schematic
-     - 93 s
-     - 92 s
-     - 107 s
-     - 110 s
+     - 106 s
+     - 108 s
+     - 123 s
+     - 108 s
      - 121 s
    * - power, schematic
-     - 57 s
-     - 51 s
-     - 59 s
-     - 60 s
+     - 64 s
+     - 65 s
+     - 64 s
      - 63 s
+     - 69 s
    * - decision, pre-layout
-     - 237 s
-     - 222 s
-     - 252 s
+     - 210 s
+     - 210 s
+     - 232 s
+     - 211 s
      - 239 s
-     - 252 s
    * - power, pre-layout
-     - 142 s
-     - 136 s
-     - 137 s
-     - 145 s
-     - 143 s
+     - 126 s
+     - 127 s
+     - 132 s
+     - 124 s
+     - 127 s
 
 The pre-layout netlist, which holds the extracted array's 126 switch
-devices and its capacitors, takes about 2.3 times as long as the
+devices and its capacitors, takes about twice as long as the
 schematic. The extracted comparator will add wiring capacitance on every
 net, so the benches' counts are to be set on its times, as DR7 asks.

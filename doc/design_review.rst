@@ -55,8 +55,8 @@ Findings of the plan review
        ``doc/sizing.md`` splits the decision at code zero by stage. The
        decision bench (``benches/decision.spice``) runs the comparator
        with its clock buffer, output stage and 25 fF on each output at
-       codes zero and full scale of each sign. It gives 902.8 ps at
-       ss_cold on the schematic and 1021.4 ps on the pre-layout netlist,
+       codes zero and full scale of each sign. It gives 867.0 ps at
+       ss_cold on the schematic and 960.7 ps on the pre-layout netlist,
        which adds the extracted array (``doc/comparator.rst``). The row on
        the extracted netlist waits for the layout.
    * - DR3
@@ -337,7 +337,7 @@ yet, and each stays on ``signoff/pending`` until it is.
        dn is dropped.
      - The sizing report's ss_cold budget with the output stage, and the
        decision bench, which times the later output. The ss_cold decision
-       takes 902.8 ps on the schematic and 1021.4 ps on the pre-layout
+       takes 867.0 ps on the schematic and 960.7 ps on the pre-layout
        netlist (``doc/comparator.rst``, row comparator:spec:decision).
    * - DR14
      - The lines of the time budget added up to exactly 60 minutes before
@@ -439,8 +439,8 @@ gives the new study's figure beside the first where the new study has one.
        900 ps at code zero and 951 ps at codes 63 and -63 at ss_cold, with
        the second evaluation two nanoseconds long. The slower is 5 % inside
        the 1000 ps limit (CR22).
-     - The decision bench gives 902.8 ps at ss_cold on the schematic and
-       1021.4 ps on the pre-layout netlist (``doc/comparator.rst``). The
+     - The decision bench gives 867.0 ps at ss_cold on the schematic and
+       960.7 ps on the pre-layout netlist (``doc/comparator.rst``). The
        row on the extracted netlist waits for the layout (row
        comparator:spec:decision).
    * - CR3
@@ -455,8 +455,8 @@ gives the new study's figure beside the first where the new study has one.
        code, split by supply line in ``doc/sizing.md``. Reaching the limit
        needs a change of the plan or of the lock, which the sizing study
        cannot make, and the row stays a risk (DR24, CR21).
-     - The power bench gives 569.5 uW at ff_hot on the schematic and
-       670.1 uW on the pre-layout netlist (``doc/comparator.rst``, row
+     - The power bench gives 572.3 uW at ff_hot on the schematic and
+       672.8 uW on the pre-layout netlist (``doc/comparator.rst``, row
        comparator:spec:power).
    * - CR4
      - The first step exceeded the mean step at every corner, a DNL of +0.43
@@ -633,9 +633,10 @@ columns come from ``make checks`` on the folded array.
        top plate, on the input drains, besides the 2 fF of wiring on every
        inner node. The decision row is re-run on the comparator.
      - ``make checks`` (bank DNL report). The array drawn for the 0.77 fF
-       unit carries 3.39 fF on its top plate besides its plates, and with
-       it the pre-layout netlist takes 1021.4 ps at ss_cold
-       (``doc/comparator.rst``, row comparator:spec:decision).
+       unit carries 3.39 fF on its top plate besides its plates. With it
+       the pre-layout netlist takes 960.7 ps at ss_cold, about 5 ps more
+       than with the study's 2.2 fF (``doc/comparator.rst``, row
+       comparator:spec:decision).
    * - CR15
      - Both checks run on the array cell. They do not see a top plate left
        off dp or dn, unequal banks (0.05 fF between dp and dn is about
@@ -843,7 +844,7 @@ last columns come from its committed runs.
        in both orders. The power runs give 842 uW at code zero against
        808 uW at full code at ff_hot. The power bench runs code zero and
        full scale of each sign and prints the worst. On the pre-layout
-       netlist at ff_hot full code is the worse by 6.4 uW
+       netlist at ff_hot full code is the worse by 6.5 uW
        (``doc/comparator.rst``).
    * - DR26
      - 715 ps was the fastest combination before extraction, not one deck,

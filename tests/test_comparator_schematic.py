@@ -9,9 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "build" / "schematic" / "comparator.spice"
 PORTS = ["vdd", "vss", "clk", "inp", "inn"] + [f"trim[{bit}]" for bit in range(5, -1, -1)] + ["trim_sign", "outp", "outn"]
 
-# The common-centroid generator places four fingers of each device in a row, so the input pair is eight fingers
-# of 3 um where the sizing study took six of 4 um.
-FINGERS = {"input_p": 8, "input_n": 8}
+# The input pair is four fingers of 6 um in the common-centroid generator's ABBA over BAAB rows, where the sizing
+# study took six of 4 um, which two rows cannot hold at equal mean positions.
+FINGERS = {"input_p": 4, "input_n": 4}
 SUPPLIES = {"vdd_clock", "vdd_preamp", "vdd_latch", "vdd_logic", "vdd_plate", "vdd_output"}
 RENAMED = {"pulse_nand_mid": "pulse_nand_middle"}
 

@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 240 200 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=Minput_p
 W=24
 L=0.35
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 500 200 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=Minput_n
 W=24
 L=0.35
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
