@@ -225,7 +225,10 @@ comparator. The bisection finds a known trip point at each code within
 its width, in 60 transients, and stops on a transfer that does not
 switch, an inverted one, a U-shaped one, one with a band of the wrong
 sign 1 mV below its trip point, a latch that does not resolve and an
-ngspice error, without printing a figure. The decision time of a stand-in
+ngspice error, without printing a figure. A band of the wrong sign 25 mV
+below the trip point, which no trial lands in, passes unnoticed, and its
+case is kept as a listed miss (an expected failure). The decision time of
+a stand-in
 whose outputs cross 0.693 RC after the clock edge, the slower one on
 either output in turn, comes out at the slower crossing. An output that
 does not cross stops the run, and outputs of the wrong sense count twelve
@@ -448,5 +451,9 @@ time, one bench and netlist after another (``signoff sim`` with ``-j 5``).
 
 The pre-layout netlist, which holds the extracted array's 126 switch
 devices and its capacitors, takes about twice as long as the
-schematic. The extracted comparator will add wiring capacitance on every
-net, so the benches' counts are to be set on its times, as DR7 asks.
+schematic. The two benches take about 15 CPU minutes over the five
+corners on the schematic and about 29 on the pre-layout netlist, where
+the plan's time budget gives 20 minutes to the decision, power, tau,
+recovery and kickback benches together. The extracted comparator will add
+wiring capacitance on every net, so the benches' counts are to be set on
+its times, as DR7 asks.

@@ -101,6 +101,15 @@ def test_bisection_fails_on_a_transfer_it_cannot_bisect(tmp_path, transfer, says
     assert not re.search(r"^(trip_\w+|t_dec_ps|wrong) = ", output, re.M), failure.value
 
 
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
+    "the bisection tries only its two ends, its own midpoints and 1 mV either side of its result, so a band of the "
+    "wrong sign 25 mV below the trip point, which no trial lands in, passes as a monotonic transfer"))
+def test_bisection_fails_on_a_band_far_from_the_trip_point(tmp_path):
+    transfer = "tanh(1e9*v(x))+2*u(v(x)+25.2m)*u(-24.8m-v(x))"
+    with pytest.raises(spice.SpiceError):
+        run(with_dut(bench("decision"), synthetic(transfer=transfer)), tmp_path, DECISION_FIGURES)
+
+
 def test_bisection_fails_on_a_latch_that_does_not_resolve(tmp_path):
     with pytest.raises(spice.SpiceError):
         run(with_dut(bench("decision"), synthetic(latch_gain=0.2)), tmp_path, DECISION_FIGURES)

@@ -53,11 +53,14 @@ The times below were taken on an 8-core machine, with the build limited to two w
 
 | step | time |
 |---|---|
-| `make test`, with the layouts and netlists it builds | 184 s |
-| build of the sixteen test cells and their netlists | 15 s |
-| `make checks` (guard-ring rule, extraction of the two arrays, ratio and bank DNL checks) | 38 s |
-| `signoff run` (lock, DRC, LVS, extraction, specification, the two faults) | 78 s |
-| whole `.ci/run`, package installs included, building on all eight cores as CI does | 267 s |
+| `make test`, with the layouts and netlists it builds | 271 s |
+| build of the seventeen test cells, their netlists, the comparator's netlist and the bench decks | 15 s |
+| `make checks` (guard-ring rule, extraction of the three arrays, ratio and bank DNL checks) | 34 s |
+| `make prelayout` (extraction of the array and the pre-layout netlist) | 17 s |
+| `signoff run` (lock, rebuilt decks, DRC, LVS, extraction, specification, the two faults) | 202 s |
+| whole `.ci/run`, package installs included, building on all eight cores as CI does | 536 s |
 | `make sizing JOBS=8`, not part of CI | 938 s |
 
-The last `signoff run` ended in `SIGNOFF OPEN`. The lock check passed, DRC, LVS and extraction passed on all sixteen cells, both faults were caught (a guard ring left open on one side by the guard-ring rule, and the MSB plate fingers lifted off their switch by the capacitor ratio check, while LVS still matched), and every row of the specification is open on a locked pending row because the comparator is not drawn yet.
+`signoff run` runs the decision and power benches at the five corners in parallel. Alone they take about 15 CPU minutes on the schematic, so on two cores they add about seven and a half minutes to the run. `doc/comparator.rst` gives each bench's time per corner on the schematic and on the pre-layout netlist.
+
+The last `signoff run` ended in `SIGNOFF OPEN`. The lock check passed, the committed bench decks equal the ones netlisted from their testbenches, DRC, LVS and extraction passed on all seventeen cells, and both faults were caught (a guard ring left open on one side by the guard-ring rule, and the MSB plate fingers lifted off their switch by the capacitor ratio check, while LVS still matched). On the comparator's schematic the decision and decision_correct rows are met at all five corners and the power row is missed at all five, and the rows that wait for the layout or for other benches are open on the pending list.
