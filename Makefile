@@ -67,8 +67,7 @@ prelayout-figures: prelayout benches
 # start together need the undo buffer in memory.
 build/schematic/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
+	$(xschem_batch) --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $< > build/schematic/$*.xschem.txt 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 

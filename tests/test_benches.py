@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from katrim import spice
+from katrim.prelayout import joined
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -156,21 +157,11 @@ def test_wrong_decisions_are_counted_and_leave_no_time(tmp_path):
 
 def clock_buffer_alone(bar_load, buffered_load):
     """The comparator's two clock inverters as drawn, with test loads on both their outputs and nothing else."""
-    devices = [line for line in spice_lines(SCHEMATIC.read_text()) if re.match(r"XMclock_(first|second)_[np] ", line)]
+    devices = [line for line in joined(SCHEMATIC.read_text()) if re.match(r"XMclock_(first|second)_[np] ", line)]
     assert len(devices) == 4
     return "\n".join([f".subckt comparator {PORTS}", *devices,
                       f"cbar_load clock_bar vss {bar_load:g}f", f"cbuffered_load clock_buffered vss {buffered_load:g}f",
                       "rp outp vss 1meg", "rn outn vss 1meg", ".ends"]) + "\n"
-
-
-def spice_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def test_power_of_the_clock_buffer_alone_against_a_hand_calculation(tmp_path):

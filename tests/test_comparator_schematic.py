@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from katrim.prelayout import joined
 from katrim.probes.comparator import BITS, Sizes, core, reset_fingers
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,16 +15,6 @@ PORTS = ["vdd", "vss", "clk", "inp", "inn"] + [f"trim[{bit}]" for bit in range(5
 FINGERS = {"input_p": 4, "input_n": 4}
 SUPPLIES = {"vdd_clock", "vdd_preamp", "vdd_latch", "vdd_logic", "vdd_plate", "vdd_output"}
 RENAMED = {"pulse_nand_mid": "pulse_nand_middle"}
-
-
-def joined(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def subcircuits(text):
