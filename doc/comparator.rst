@@ -346,7 +346,10 @@ because the schematic has no plate capacitance.
 
 On the schematic, decision and decision_correct are met at every corner,
 the slowest decision being 867.0 ps at ss_cold. Power is missed at every
-corner, worst 572.3 uW at ff_hot, and its row stays on the pending list.
+corner, worst 572.3 uW at ff_hot. The lock marks the power row out of
+reach in this topology after the sizing study's three attempts
+(``doc/sizing.md``, Attempts at the power row), so the row stays on the
+pending list and is printed as unmet with its best figure.
 
 On the pre-layout netlist the ss_cold decision takes 960.7 ps at code
 +63, 959.4 ps at -63 and 912.1 ps at code zero, 4 % inside the 1000 ps

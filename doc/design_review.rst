@@ -830,10 +830,12 @@ last columns come from its committed runs.
        coverage target leaves 10 to 35 uW for the tail gate, resets,
        buffer and latch.
      - high
-     - Not fixed on this landing. The next issue rebuilds the budget line
-       by line and adds a self-timed stop of the preamp.
-     - The power runs: 842 uW at ff_hot at code zero, split by supply
-       line in ``doc/sizing.md`` (row comparator:spec:power).
+     - Not fixed. The sizing study rebuilt the budget line by line and
+       recorded three attempts, the self-timed stop among them, and none
+       meets the limit. The lock now marks the power row out of reach in
+       this topology (DR32).
+     - The budget and attempts of ``doc/sizing.md``, 704 uW at ff_hot for
+       the chosen sizes, and row comparator:spec:power.
    * - DR25
      - Twelve plate-reset drives toggle at code zero against six at full
        code, so code zero can draw 8 to 41 uW more.
@@ -899,8 +901,12 @@ sizes it assumed.
        because with bits 1 and 2 on the line the step from 7 to 8 at
        ff_hot came out 0.909 mV against 0.742 mV for the first step
        (RV13). The plate line draws 127 uW at code zero at ff_hot, and
-       the whole probe 704 uW, so the power row stays unmet.
-     - Budget at ff_hot and the attempts of ``doc/sizing.md``, and row
+       the whole probe 704 uW. A bank with pfet switches to vdd and no
+       pulse would save about 120 uW, but its plates settle only by
+       leakage and it was rejected (DR28). The lock marks the power row
+       out of reach after the study's three attempts (DR32).
+     - Budget at ff_hot and the attempts of ``doc/sizing.md``, whose
+       closing paragraph is written from the attempts' figures, and row
        comparator:spec:power.
    * - CR22
      - The decision at ss_cold is 951 ps at full code before extraction,
@@ -921,8 +927,10 @@ sizes it assumed.
        wiring on it and on the gate lines, puts the finger's opening at
        the edge, where DR23 returns.
      - medium
-     - No change in the study. The margin is reported at every corner,
-       and the layout must re-run it with extracted wiring.
+     - No change in the study. The pulsed bank stays, since the
+       unpulsed pfet form leaves the plates floating (DR28), so the
+       margin is reported at every corner and the layout must re-run it
+       with extracted wiring.
      - The pulse runs of ``doc/sizing.md`` and row
        katrim:block:comparator_layout.
    * - CR24
@@ -1076,7 +1084,9 @@ committed runs of ``make sizing``.
        clock and preamp lines. Full code and code zero now differ by
        1 uW at ff_hot (703 against 704 uW) and full code is the worse
        one at ff_cold. The plate wiring of 0.45 fF a unit is the drawn
-       array's and is left to the layout.
+       array's and is left to the layout. The power row is out of reach
+       in this topology (DR32), and its best figure is to come from the
+       extracted netlist.
      - Budget at ff_hot in ``doc/sizing.md``, the hand calculation of
        the clock line in ``tests/test_budget.py``, and row
        comparator:spec:power.
@@ -1089,7 +1099,9 @@ committed runs of ``make sizing``.
        reset gate falling 654 ps before the rising edge, and the plate
        levels repeat within 0.03 mV from cycle to cycle there. No run
        covers thousands of cycles, which is left to the trim bench on
-       the layout.
+       the layout. A plate that is reset in every reset phase has no
+       slow drift to settle, which is why the pulsed form was kept over
+       the pfet bank with floating plates (DR28).
      - Plate reset table of ``doc/sizing.md`` and rows
        katrim:bench:trim_transfer and katrim:block:comparator_layout.
    * - RV17
@@ -1107,7 +1119,8 @@ committed runs of ``make sizing``.
        corner, and shows it adds 47.5 uW on the logic line against
        9.6 uW saved on the preamp line and 157 ps at ss_cold, because
        the input drains have fallen to 230 mV or less before the latch
-       has risen by a tenth of the supply.
+       has risen by a tenth of the supply. The lock names it as the
+       first of the three attempts on the power row.
      - Self-timed stop section of ``doc/sizing.md``.
    * - RV19
      - The one plate-reset line serves both banks, so it crosses the
@@ -1118,3 +1131,102 @@ committed runs of ``make sizing``.
        with symmetric branches, and the power row on the extracted
        netlist counts its capacitance.
      - Row katrim:block:comparator_layout.
+
+Findings of the review of the bank and power change
+---------------------------------------------------
+
+A change to the plan replaced the pulsed plate reset by pfet switches
+from the plates to vdd, with a bleeder on each plate, and spent the
+decision time it freed on a smaller front end. It was measured on copies
+of the sizing study's probe and reviewed by one reviewer with the
+requirements, the lock, the plan, the change and the sizing report. The
+change was withdrawn. The plan keeps the pulsed nfet bank, and the lock
+now marks the power row out of reach with the sizing study's three
+attempts. The failing cases below are the shared design review's, from
+its own probe runs, which this project has not repeated. The last two
+columns say what the project does and which of its tests or runs carry
+each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - DR28
+     - A pfet bank with no pulse leaves each deselected plate floating,
+       and leakage settles it over about 150 cycles at ff_hot, 1500 at
+       ss_hot and about a millisecond at ss_cold, moving the full-code
+       trip point by 0.2 to 0.5 mV. A long-channel bleeder that settles
+       the 1.4 fF bit-0 plate within 20 ns hangs about 31 fF of channel on
+       it, which leaves bit 0 with 5 % of its weight, the range at
+       ss_cold at about 12.5 mV against 19.2 mV needed and the step from
+       31 to 32 at about 20 mean steps. A bleeder made of an off device
+       keeps the weights but takes 115 ns to 1.3 ms to settle.
+     - high
+     - The bank keeps the pulsed nfet form of the schematic, in which
+       each deselected plate goes back to vss through an eighth of its
+       own switch fingers in every reset phase.
+     - The pulse runs of ``doc/sizing.md`` (Plate reset), whose plate
+       levels move by at most 1.4 mV over two cycles at ss_cold and
+       0.025 mV at ff_hot. The trim bench's ranges and carry steps at
+       ss_cold and ff_hot are not built yet (row
+       katrim:bench:trim_transfer).
+   * - DR29
+     - With plates that settle by leakage, every bench would need a
+       warm-up after each code change. 64 cycles cost about 30 times the
+       two-cycle trial that follows them, and the calibration, its proof
+       and the trim bench would take about 750 CPU minutes a landing,
+       where the plan's time budget gives all benches 80.
+     - high
+     - No warm-up. The pulsed bank defines each plate within one reset
+       phase, so the benches change the code and go on with two cycles a
+       trial.
+     - The bench times per corner in ``doc/comparator.rst``, on the
+       schematic and on the pre-layout netlist. The timing of the benches
+       on the first extracted comparator, which sets their counts (DR7),
+       waits for the layout (row katrim:block:comparator_layout).
+   * - DR30
+     - The largest step of 0.742 mV, the DNL of 0.102 mV and the noise
+       error of a majority of 53, 0.154 mV, already sum to 0.998 mV, so a
+       drift allowance for settling plates would take the residual over
+       its 1 mV limit.
+     - medium
+     - No drift term, because the pulsed bank does not drift. The
+       calibration takes the sizing study's majority of at least 53
+       decisions a trial, and its noisy model of the search sets the
+       final count.
+     - The residual budget in the trim section of ``doc/sizing.md`` and
+       ``tests/test_sizing.py``. The calibration's model with noise and
+       its noisy run at tt are not built yet (row
+       katrim:step:calibration).
+   * - DR31
+     - The bank levers freed 34 ps on the probe, and the pre-layout
+       netlist already takes 961 ps at ss_cold. The range at ss_cold meets
+       the coverage need only down to a front-end scale of about 0.9,
+       worth about 35 uW, and a front end small enough for 450 uW would
+       take the probe to about 1060 ps.
+     - high
+     - The front end is not scaled. The decision margin at ss_cold is
+       kept for the layout's wiring.
+     - The decision bench at ss_cold, 960.7 ps on the pre-layout netlist
+       (``doc/comparator.rst``). The same bench on the extracted netlist
+       and the calibration bench's coverage at ss_cold are not built yet
+       (rows comparator:spec:decision and comparator:spec:trim_cover).
+   * - DR32
+     - The out-of-reach mark is a key of the power row in the locked
+       limits file. The project's copy must equal the lock, so the
+       project could not add it, and the change had dropped the sentence
+       that keeps the unmet row on the pending list.
+     - medium
+     - The lock carries the mark on the power row with the three
+       attempts, and the project's copy was taken from it unchanged. The
+       power row stays on ``signoff/pending`` with its best figures and
+       the three attempts, and the sizing report's closing paragraph on
+       power is written from the attempts' figures.
+     - signoff's lock check, which passes on this copy, and its spec
+       group, which keeps the power row open on its pending row. The
+       closing paragraph's tests in ``tests/test_sizing.py``.

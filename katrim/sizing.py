@@ -1114,18 +1114,59 @@ def section_attempts(results, summary):
                "out.\n")
     groups = budget_groups(runs[f"budget_ff_hot_code_{FULL_CODE}"])
     per_ff = 1e-15 * results["corners"]["ff_hot"]["vdd"] ** 2 / comparator.PERIOD * 1e6
-    out.append(f"Power is not met. Every switched node falls most of its swing every cycle, so the floor of this "
-               f"topology at the chosen speed is its switched capacitance, about {number(per_ff)} uW a femtofarad "
-               f"of full swing at ff_hot. The input drains with their banks take "
-               f"{number(groups['input drains with their banks'])} uW at full code, the clock nets "
+    floor = sum(groups[name] for name in ("input drains with their banks", "outputs with 25 fF each",
+                                          "clock buffer outputs, tail, reset and equalizer gates"))
+    out.append(f"Every switched node falls most of its swing every cycle, so the floor of this topology at the "
+               f"chosen speed is its switched capacitance, about {number(per_ff)} uW a femtofarad of full swing at "
+               f"ff_hot. The input drains with their banks take {number(groups['input drains with their banks'])} uW "
+               f"at full code, the clock nets "
                f"{number(groups['clock buffer outputs, tail, reset and equalizer gates'])} uW and the outputs "
-               f"{number(groups['outputs with 25 fF each'])} uW, which leaves nothing of the 300 uW limit for the "
-               "rest. The coverage target sizes the banks from the whole preamp's offset, which the stacked pair "
-               "dominates, and the input pair's width sets both the drains' capacitance and the speed. In probe runs "
-               "on sizes close to the chosen ones (a 0.75 fF unit, the line on bits 1 to 5 and a 4 um inner pfet "
-               "equalizer), a 12/0.35 um pair took 1365 ps and a 16/0.35 um pair 1143 ps at ss_cold. The "
-               "power row stays on the pending list with the chosen attempt's figure.\n")
+               f"{number(groups['outputs with 25 fF each'])} uW, {number(floor)} uW together against the "
+               f"{number(limits['power']['max'])} uW limit. The coverage target sizes the banks from the whole "
+               "preamp's offset, which the stacked pair dominates, and the input pair's width sets both the drains' "
+               "capacitance and the speed.\n")
+    out.append(power_verdict(attempts, limits["power"]["max"], limits["decision"]["max"]) + "\n")
     return out
+
+
+RECORDED_ATTEMPTS = {
+    "attempt 1": "the self-timed stop of the preamp",
+    "attempt 2": "the chosen sizes",
+    "attempt 3": "the chosen sizes with a smaller tail and clock buffer and a shorter input pair",
+}
+
+
+def power_verdict(attempts, power_limit, decision_limit):
+    """Closing paragraph on the power row from the three attempts that the lock records: out of reach when none
+    of them meets the power limit, otherwise the attempt that meets it with its decision time."""
+    figures = {}
+    for name in RECORDED_ATTEMPTS:
+        found = attempts.get(name) or {}
+        power, decision = found.get("power_uw"), found.get("decision_ps")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (power, decision)):
+            raise SizingError(f"{name} has no power or decision figure")
+        figures[name] = (power, decision)
+
+    sentences = []
+    for name, description in RECORDED_ATTEMPTS.items():
+        power, decision = figures[name]
+        over = f", over the {number(decision_limit)} ps decision limit" if decision > decision_limit else ""
+        sentences.append(f"{name.capitalize()}, {description}, draws {number(power)} uW at ff_hot and takes "
+                         f"{number(decision)} ps at ss_cold{over}.")
+    meeting = [name for name, (power, _) in figures.items() if power <= power_limit]
+    if meeting:
+        best = min(meeting, key=lambda name: figures[name][0])
+        slow = figures[best][1] > decision_limit
+        verdict = (f"{best.capitalize()} meets the {number(power_limit)} uW power limit at ff_hot, so the power "
+                   f"row is within reach of this topology{', though not at that decision time' if slow else ''}.")
+        return " ".join([verdict] + sentences)
+    lowest = min(figures, key=lambda name: figures[name][0])
+    share = 100 * (figures[lowest][0] - power_limit) / power_limit
+    verdict = (f"The power row is out of reach in this topology. None of the three attempts that the lock records "
+               f"meets the {number(power_limit)} uW limit.")
+    closing = (f"{lowest.capitalize()} draws the least and is {number(share, 2)} % over the power limit. The row stays on the pending list, printed "
+               "as unmet with its best figure, and the limit stays as it is.")
+    return " ".join([verdict] + sentences + [closing])
 
 
 def section_area(results, summary):

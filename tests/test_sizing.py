@@ -467,3 +467,39 @@ def test_changes_list_the_sizes_that_differ():
     assert sizing.changes(before, after) == [("tail_width", before.tail_width, 12.0),
                                              ("plate_drive", "line", "gate")]
     assert sizing.changes(before, before) == []
+
+
+def recorded(powers, decisions=(1091.0, 985.0, 1080.0)):
+    return {name: {"power_uw": power, "decision_ps": decision}
+            for name, power, decision in zip(sizing.RECORDED_ATTEMPTS, powers, decisions)}
+
+
+def test_power_verdict_is_out_of_reach_when_every_attempt_misses():
+    text = sizing.power_verdict(recorded((829.0, 704.0, 655.0)), 300.0, 1000.0)
+    assert text.startswith("The power row is out of reach in this topology.")
+    assert all(name.capitalize() in text for name in sizing.RECORDED_ATTEMPTS)
+    assert "Attempt 3 draws the least and is 118 % over the power limit." in text
+
+
+def test_power_verdict_just_past_the_limit_is_still_out_of_reach():
+    text = sizing.power_verdict(recorded((829.0, 300.1, 655.0)), 300.0, 1000.0)
+    assert "out of reach" in text
+    assert "Attempt 2 draws the least and is 0.033 % over the power limit." in text
+
+
+@pytest.mark.parametrize("powers, best", [((299.0, 704.0, 250.0), "Attempt 3"), ((250.0, 704.0, 299.0), "Attempt 1")])
+def test_power_verdict_names_the_attempt_that_meets_the_limit(powers, best):
+    text = sizing.power_verdict(recorded(powers), 300.0, 1000.0)
+    assert "out of reach" not in text
+    assert text.startswith(f"{best} meets the 300 uW power limit at ff_hot")
+
+
+@pytest.mark.parametrize("change", ["drop", "none", "nan", "text"])
+def test_power_verdict_fails_on_a_missing_attempt_figure(change):
+    attempts = recorded((829.0, 704.0, 655.0))
+    if change == "drop":
+        del attempts["attempt 2"]
+    else:
+        attempts["attempt 2"]["power_uw"] = {"none": None, "nan": math.nan, "text": "704"}[change]
+    with pytest.raises(sizing.SizingError):
+        sizing.power_verdict(attempts, 300.0, 1000.0)

@@ -2,7 +2,7 @@
 
 Katrim is a trimmable clocked comparator for the front end of a dithered, oversampled 1-bit ADC, and the Python library of analog layout primitives that the comparator is built from. It is drawn on SKY130 with only the nfet_01v8 and pfet_01v8 devices and runs from a 1.8 V supply. Every transistor is placed by one of the project's own generators, which call Magic's sky130 device generators and draw their own wiring. No kit cell or macro is copied.
 
-The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`, `doc/sizing.md`) settled the revised topology and its sizes. The comparator's schematic is drawn from them in xschem, stage by stage, and the decision and power benches run on it at every corner (`doc/comparator.rst`). On the schematic the decision rows are met. Power is more than its limit at every corner. The pre-layout netlist, which adds the extracted capacitor array, meets the decision limit at ss_cold with 4 % in hand before any other wiring. The layout and the other benches are still open and are listed in `signoff/pending`.
+The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`, `doc/sizing.md`) settled the revised topology and its sizes. The comparator's schematic is drawn from them in xschem, stage by stage, and the decision and power benches run on it at every corner (`doc/comparator.rst`). On the schematic the decision rows are met. Power is more than its limit at every corner. The lock marks the power row out of reach in this topology, because the switched capacitance that the decision time and the trim coverage need draws more than the 300 uW limit at ff_hot on the input drains, clock nets and outputs alone. The three attempts behind that mark are recorded in the lock and in `doc/sizing.md` (Attempts at the power row), and the row stays on the pending list, printed as unmet with its best figure. The pre-layout netlist, which adds the extracted capacitor array, meets the decision limit at ss_cold with 4 % in hand before any other wiring. The layout and the other benches are still open and are listed in `signoff/pending`.
 
 ## Set-up
 

@@ -370,7 +370,9 @@ The stop runs (`attempt_1_memory_CORNER_code_0` and `attempt_1_decision_CORNER_c
 
 The input drains have fallen to 230 mV or less (ff_hot) by the time the latch output has risen by a tenth of the supply (the gain runs' `drain_at_trip_mv`), so a stop saves only the end of their fall and the losing side's fall on dp and dn. Against the plate line row at the worse code, the stop changes the preamp line by -9.64 uW and the logic line by 47.5 uW, because its series device has to be as wide as the tail to keep the evaluation current and its gate swings every cycle. The chosen sizes leave it out.
 
-Power is not met. Every switched node falls most of its swing every cycle, so the floor of this topology at the chosen speed is its switched capacitance, about 1.96 uW a femtofarad of full swing at ff_hot. The input drains with their banks take 181 uW at full code, the clock nets 143 uW and the outputs 66.6 uW, which leaves nothing of the 300 uW limit for the rest. The coverage target sizes the banks from the whole preamp's offset, which the stacked pair dominates, and the input pair's width sets both the drains' capacitance and the speed. In probe runs on sizes close to the chosen ones (a 0.75 fF unit, the line on bits 1 to 5 and a 4 um inner pfet equalizer), a 12/0.35 um pair took 1365 ps and a 16/0.35 um pair 1143 ps at ss_cold. The power row stays on the pending list with the chosen attempt's figure.
+Every switched node falls most of its swing every cycle, so the floor of this topology at the chosen speed is its switched capacitance, about 1.96 uW a femtofarad of full swing at ff_hot. The input drains with their banks take 181 uW at full code, the clock nets 143 uW and the outputs 66.6 uW, 390 uW together against the 300 uW limit. The coverage target sizes the banks from the whole preamp's offset, which the stacked pair dominates, and the input pair's width sets both the drains' capacitance and the speed.
+
+The power row is out of reach in this topology. None of the three attempts that the lock records meets the 300 uW limit. Attempt 1, the self-timed stop of the preamp, draws 829 uW at ff_hot and takes 1091 ps at ss_cold, over the 1000 ps decision limit. Attempt 2, the chosen sizes, draws 704 uW at ff_hot and takes 985 ps at ss_cold. Attempt 3, the chosen sizes with a smaller tail and clock buffer and a shorter input pair, draws 655 uW at ff_hot and takes 1080 ps at ss_cold, over the 1000 ps decision limit. Attempt 3 draws the least and is 118 % over the power limit. The row stays on the pending list, printed as unmet with its best figure, and the limit stays as it is.
 
 ## Area
 
