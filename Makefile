@@ -9,7 +9,7 @@ cells = $(shell $(PYTHON) -c 'from katrim.cells import TEST_CELLS; print(*TEST_C
 banks = caparray_l0p5 caparray_l0p74 caparray_l1p525
 bank_cell = caparray_l1p525
 
-.PHONY: all layouts netlists comparator benches prelayout prelayout-figures signoff checks rings ratios test test-slow test-other sizing clean
+.PHONY: all layouts netlists comparator benches prelayout prelayout-figures noise-figures signoff checks rings ratios test test-slow test-other sizing clean
 
 all: checks signoff
 
@@ -62,6 +62,14 @@ prelayout: layouts netlists
 prelayout-figures: prelayout benches
 	signoff sim $(SIGNOFF_CONFIG) decision power --schematic -j $(JOBS) --out build/prelayout/signoff \
 	  -D comparator_netlist=build/prelayout/comparator.spice
+
+# The noise bench at every corner and the power bench at the typical one,
+# whose figures katrim.noise gathers into doc/noise_runs.json for the
+# benches manual.
+noise-figures: netlists benches
+	signoff sim $(SIGNOFF_CONFIG) noise --schematic -j $(JOBS) --out build/noise/signoff
+	signoff sim $(SIGNOFF_CONFIG) power --schematic --corner tt --out build/noise/power
+	$(PYTHON) -m katrim.noise --collect build/noise/signoff/spec/noise --power build/noise/power/spec/power/tt/run.log
 
 # xschem in batch needs an existing ~/.xschem folder, and runs that
 # start together need the undo buffer in memory.

@@ -73,8 +73,13 @@ Findings of the plan review
        input pair at the five corners, and 154 to 286 uV with the stacked
        pair's bound added. It takes the noise as 4kT gamma/(gm t) and
        prints no A C. ``test_noise_against_a_hand_value`` in
-       ``tests/test_sizing.py`` checks the formula. The noise row at
-       every corner is not built yet.
+       ``tests/test_sizing.py`` checks the formula. The noise bench
+       (``doc/benches.rst``) judges the row at every corner on the
+       schematic. It gives 232 to 342 uV at four corners and 503 +- 66 uV
+       at ff_hot, at the limit, where T_int on the schematic is 95 ps
+       against the study's 130 ps. ``tests/test_noise.py`` holds the
+       bench's density at tt to the input pair's 8 kT gamma/gm and its
+       prediction to 4kT gamma/(A C) with A C = gm T_int.
    * - DR4
      - Overdrive applied about zero meets a trip point that 0.05 fF of
        imbalance moves by 1 mV. A single-row ABBA pair gives one device
@@ -489,8 +494,14 @@ gives the new study's figure beside the first where the new study has one.
        the five corners. It adds a bound of 66.3 to 124 uV on the stacked
        pair's own noise referred to the input, carries 154 to 286 uV in
        all, and prints no transient figure (CR27).
-     - The noise bench, which is to place trnoise on the stacked pair as
-       well (row katrim:bench:noise).
+     - The noise bench places trnoise at the inputs with the whole
+       preamp's input-referred density from a noise analysis at
+       mid-integration, which holds the stacked pair's noise (6 to 9 % of
+       it at the five corners in ``studies/noise_window``). Sources on the
+       stacked pair itself would put ideal elements inside the block. The
+       fitted noise exceeds the density's prediction by 7 to 39 %
+       (``doc/benches.rst``), which bears out the first half of the
+       finding.
    * - CR6
      - p_err is about 5e-3 at ss_cold and about 8e-6 at tt, so the target
        of 1e-9 at tt and the fast corners is not reachable.
@@ -969,9 +980,11 @@ sizes it assumed.
        estimate, and trnoise on the input pair alone would not see it.
      - medium
      - The study bounds it at 66 to 124 uV and adds it to the input
-       pair's. The noise bench must place trnoise on the stacked pair as
-       well (CR5).
-     - The noise section of ``doc/sizing.md`` and row katrim:bench:noise.
+       pair's. The noise bench's density holds it, referred to the input
+       at mid-integration, where it makes up 6 to 9 % of the density
+       (CR5).
+     - The noise section of ``doc/sizing.md``, the noise bench and the
+       device shares of ``studies/noise_window``.
    * - CR28
      - Kickback behind 1 kOhm reached 25 mV at tt and 32 mV at ff_cold in
        the reviewer's core for 1 mV after full scale, against the 5 mV
