@@ -28,8 +28,8 @@ The testbench holds two circuits. The comparator under test, ``xdut``,
 sits at trim code zero with 25 fF on each output. Its inputs are the
 common mode ``vdd/2`` plus and minus half of ``difference``, each through
 its own trnoise source, which stays silent until the sizing step. Its
-clock comes through a multiplexer from either the decision bench's
-two-cycle trial clock or a 500 MHz pulse. The second circuit,
+clock comes through a behavioural source that selects either the
+decision bench's two-cycle trial clock or a 500 MHz pulse. The second circuit,
 ``xstatic``, is a copy of the preamp alone with its clock held high. Its
 inputs are driven differentially from ``vstatic``, and dp and dn are fed
 from voltage sources through inductors.
@@ -78,9 +78,9 @@ The control block runs these steps.
 
 The inductors are 1 uH in the transients and 1e9 H only for the noise
 analysis, because the large value stops ngspice at the first time step.
-The noise step never divides a clock breakpoint, since a trnoise
-breakpoint that falls on a clock breakpoint stops the transient with a
-time step too small.
+No multiple of the noise step falls on a clock breakpoint, since a trnoise
+breakpoint that meets a clock breakpoint stops the transient with a time
+step too small.
 
 Counts
 ~~~~~~
@@ -94,11 +94,14 @@ sigma, 5.4 % at tt and 11 % at the other corners, and ``katrim.noise``
 prints the error of each fit as ``noise.vn_error_uv``.
 
 trnoise draws a new sequence in every run whatever the seed. Two runs of a
-lone trnoise source with ``setseed 5`` gave rms values of 0.851 and
-0.841 mV, and ``set rndseed`` made no difference either. Each run of the
+lone trnoise source of 1 mV with ``setseed 5`` gave rms values of 0.851
+and 0.841 mV, and ``set rndseed`` made no difference either. Each run of the
 bench is therefore a fresh draw, and its figures scatter by the error
 above. Two signoff runs of the bench at ss_cold gave 191.9 uV and
-232.4 uV, for example, against errors of 21 and 29 uV.
+232.4 uV, for example, against errors of 21 and 29 uV. The ``.ci/run`` on
+commit c48e730 drew 307.9 uV at tt with a ratio of 1.20, 402.3 uV at
+ss_hot, 155.5 uV at ss_cold, 486.7 uV at ff_hot and 377.6 uV at ff_cold,
+against the figures in the results below.
 
 Figures
 ~~~~~~~
@@ -232,9 +235,11 @@ is from the run's deck to the end of its log.
      - 13.6
 
 At ss_cold 5 of the 240 decisions had not resolved when they were read,
-1.95 ns after their clock edge. These are the decisions whose input,
-noise included, lay closest to the trip point, so leaving them out moves
-the fit by much less than its error.
+1.95 ns after their clock edge. A decision stays unresolved when its
+input, noise included, lies so close to the trip point that the latch
+has not decided by the clock's falling edge. Such inputs fall on both
+sides of the trip point alike, so leaving them out moves the fit little
+against its error.
 
 The noise row is at its limit at ff_hot, 503 +- 66 uV against 500 uV,
 and met with margin at the other corners. The prediction from the density
@@ -271,7 +276,7 @@ Checks of the method
        4.6 nV/sqrt(Hz), 159 ps and a 2 ns period
      - NT divides the period an odd number of times and is within T_int/10,
        and the samples' variance and their density below 1/(2 NT) agree
-       with S/(2 NT) and S/2 within 10 %
+       with S/(4 NT) and S/2 within 10 %
    * - prediction at one point
      - sqrt((4.6 nV)^2/(2 x 159 ps)) = 258.0 uV
    * - density at tt against the input pair's thermal noise
@@ -288,7 +293,9 @@ Checks of the method
 
 At tt the density is 1.40 times the input pair's own thermal noise,
 (4.60 nV)^2 against 8 kT gamma/gm = (3.88 nV)^2 with the sizing study's
-gm of 3.31 mS and gamma of 1.51.
+gm of 3.31 mS and gamma of 1.51. That bias run holds dp 0.3 V below the
+supply, where the bench holds it at 1.33 V, so the two points differ a
+little.
 
 Where the noise acts
 ~~~~~~~~~~~~~~~~~~~~

@@ -55,14 +55,17 @@ The times below were taken on an 8-core machine, with the build limited to two w
 
 | step | time |
 |---|---|
-| `make test`, with the layouts and netlists it builds | 271 s |
+| `make test`, with the layouts and netlists it builds | 251 s |
 | build of the seventeen test cells, their netlists, the comparator's netlist and the bench decks | 15 s |
 | `make checks` (guard-ring rule, extraction of the three arrays, ratio and bank DNL checks) | 34 s |
 | `make prelayout` (extraction of the array and the pre-layout netlist) | 17 s |
-| `signoff run` (lock, rebuilt decks, DRC, LVS, extraction, specification, the two faults) | 202 s |
-| whole `.ci/run`, package installs included, building on all eight cores as CI does | 536 s |
+| `signoff run` (lock, rebuilt decks, DRC, LVS, extraction, specification, the two faults) | about 2410 s |
+| whole `.ci/run`, package installs included, building on all eight cores as CI does | 2593 s |
+| `make noise-figures JOBS=5`, not part of CI | about 34 min |
 | `make sizing JOBS=8`, not part of CI | 938 s |
 
-`signoff run` runs the decision and power benches at the five corners in parallel. Alone they take about 15 CPU minutes on the schematic, so on two cores they add about seven and a half minutes to the run. `doc/comparator.rst` gives each bench's time per corner on the schematic and on the pre-layout netlist.
+The build, `make checks` and `make prelayout` rows are from the landing of issue 5, since those steps did not change. `make test` was timed on commit c48e730 on its own. The `signoff run` figure is the sum of its checks' times, and the `.ci/run` figure the whole run, in the `.ci/run` on c48e730.
 
-The last `signoff run` ended in `SIGNOFF OPEN`. The lock check passed, the committed bench decks equal the ones netlisted from their testbenches, DRC, LVS and extraction passed on all seventeen cells, and both faults were caught (a guard ring left open on one side by the guard-ring rule, and the MSB plate fingers lifted off their switch by the capacitor ratio check, while LVS still matched). On the comparator's schematic the decision and decision_correct rows are met at all five corners and the power row is missed at all five, and the rows that wait for the layout or for other benches are open on the pending list.
+`signoff run` runs the decision, power and noise benches at the five corners in parallel. The decision and power benches take about 15 CPU minutes on the schematic and the noise bench about 73, of which its run at tt takes 33 minutes alone and sets the time of the specification check. On two cores the benches would take about 44 minutes, which leaves little of the hour for the rest of CI. `doc/comparator.rst` gives the decision and power benches' time per corner on the schematic and on the pre-layout netlist, and `doc/benches.rst` the noise bench's.
+
+The last `signoff run`, in the `.ci/run` on c48e730, ended in `SIGNOFF OPEN`. The lock check passed, the committed bench decks equal the ones netlisted from their testbenches, DRC, LVS and extraction passed on all seventeen cells, and both faults were caught (a guard ring left open on one side by the guard-ring rule, and the MSB plate fingers lifted off their switch by the capacitor ratio check, while LVS still matched). On the comparator's schematic the decision and decision_correct rows are met at all five corners and the power row is missed at all five. In that run's trnoise draw the noise row was met at all five corners, 486.7 uV at ff_hot, and proof_noise came out 1.20 at tt. Both stay open on the pending list, for the layout and because a draw can fall on either side of their bounds. The rows that wait for the layout or for other benches are open there too.
