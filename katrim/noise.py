@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, special
 
+from katrim.spice import FIGURE
+
 ROOT = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "doc" / "noise_runs.json"
 SPECTRUM = "noise_spectrum.txt"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 DECK_FIGURES = ("trip_uv", "integration_ps", "density_nv", "noise_step_ps", "amplitude_uv", "prediction_uv", "count",
                 "unresolved")
 REVERSAL_LIMIT = 3.0
