@@ -9,7 +9,7 @@ cells = $(shell $(PYTHON) -c 'from katrim.cells import TEST_CELLS; print(*TEST_C
 banks = caparray_l0p5 caparray_l0p74 caparray_l1p525
 bank_cell = caparray_l1p525
 
-.PHONY: all layouts netlists comparator benches prelayout prelayout-figures noise-figures signoff checks rings ratios test test-slow test-other sizing clean
+.PHONY: all layouts netlists comparator benches prelayout prelayout-figures noise-figures tau-figures signoff checks rings ratios test test-slow test-other sizing clean
 
 all: checks signoff
 
@@ -70,6 +70,14 @@ noise-figures: netlists benches
 	signoff sim $(SIGNOFF_CONFIG) noise --schematic -j $(JOBS) --out build/noise/signoff
 	signoff sim $(SIGNOFF_CONFIG) power --schematic --corner tt --out build/noise/power
 	$(PYTHON) -m katrim.noise --collect build/noise/signoff/spec/noise --power build/noise/power/spec/power/tt/run.log
+
+# The tau bench at every corner, whose sweeps katrim.tau gathers into
+# doc/tau_runs.json and draws into doc/tau_curves.svg for the benches
+# manual.
+tau-figures: netlists benches
+	signoff sim $(SIGNOFF_CONFIG) tau --schematic -j $(JOBS) --out build/tau/signoff
+	$(PYTHON) -m katrim.tau --collect build/tau/signoff/spec/tau
+	$(PYTHON) -m katrim.tau --plot doc/tau_curves.svg
 
 # xschem in batch needs an existing ~/.xschem folder, and runs that
 # start together need the undo buffer in memory.

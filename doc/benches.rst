@@ -6,7 +6,7 @@ The comparator's benches are xschem testbenches in ``xschem/benches/``.
 committed, and signoff runs the committed deck at every locked corner with
 the comparator's netlist in place of the symbol. The decision and power
 benches are described with the schematic in ``doc/comparator.rst``. This
-manual covers the noise bench.
+manual covers the noise, tau, overdrive recovery and kickback benches.
 
 Noise bench
 -----------
@@ -391,3 +391,294 @@ half a minute on the bisection, the integration trial and the noise
 analysis, and then 1.5 to 3.2 s a noisy cycle, the most at the fast
 corners, where T_int/10 sets a noise step of 9.5 ps. In ``signoff run`` the bench at tt is the longest run,
 and it sets the time of the specification check.
+
+Tau bench
+---------
+
+The tau bench measures the comparator's regeneration time constant in two
+ways and the probability of a metastable decision, as the plan's tau
+bench and design review DR10 and DR11 set out. One ngspice run at each
+corner holds the latch and the stacked pair at their metastable points
+for C/gm, bisects the trip point after a full-scale cycle of each sign,
+and times the decision at twelve overdrives beyond it. ``katrim.tau``
+then fits the decision time against ln(overdrive) as signoff's post step.
+The fit's ratio to the latch's C/gm is ``tau.ratio`` (row proof_tau, at
+tt), and the error probability is ``tau.p_err`` (stretch row
+metastability, at every corner).
+
+Deck
+~~~~
+
+The comparator ``xdut`` sits at trim code zero with 25 fF on each output,
+driven by the decision bench's sources and two-cycle clock, whose second
+rising edge comes at 3 ns and which stays high after it. The clock passes
+through ``vlift``, a source in series that is 0 V in the transients and
+raises the clock to the supply for the small-signal runs. The hold
+network joins the comparator's inner nets through resistors of 1 TOhm,
+which the small-signal runs alter to 1 mOhm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 48
+
+   * - element
+     - nets
+     - use
+   * - ``rhold_p``, ``rhold_n``, ``vhold``
+     - dp, dn to 0 V
+     - hold both latch tails fully on for the latch run
+   * - ``rfeed_p``, ``rfeed_n``, ``lfeed_p``, ``lfeed_n``, ``vfeed``
+     - dp, dn to vdd - 0.3 V
+     - set dp and dn for the stacked pair's run through inductors of
+       1e6 H, which are open at the test frequency
+   * - ``rground_p``, ``rground_n``, ``cground_p``, ``cground_n``
+     - drain_p, drain_n to ground
+     - ground the input drains at the test frequency through 1 uF
+   * - ``iinject_p``, ``iinject_n``
+     - xp, xn
+     - 1 A at 100 MHz into xp and out of xn in the latch run
+   * - ``iinject_dp``, ``iinject_dn``
+     - dp, dn
+     - the same into dp and out of dn in the stacked pair's run
+
+In each small-signal run half the differential admittance at the driven
+pair of nets is -gm + jwC, so gm, C and C/gm come from node voltages
+alone, and the deck works on an extracted netlist whose devices are
+renumbered, as long as the six nets keep their names. A ``.nodeset`` at
+half the supply on xp and xn starts the latch run at its metastable
+point, and ``katrim.tau`` fails the run when the held latch settles more
+than 50 mV apart.
+
+The inductors are 1 uH outside the stacked pair's run, each in series
+with its 1 TOhm resistor, because a large inductor in a transient stops
+ngspice at its first time step. The 1 uF capacitors sit beyond their
+resistors from the drains for the same reason, so that no large
+capacitance joins a node of the comparator in the transients.
+
+Each sense of overdrive has its own trip point. The bisection runs 20
+steps between -72 and 80 mV with two cycles a trial, the first at full
+scale of the other sign, which is the cycle that comes before that
+sense's sweep. The memory of the full-scale cycle is then part of the
+trip point and not of the overdrive, which matters at ff_hot, where the
+two trip points lie 5.1 uV apart against a smallest overdrive of 10 uV.
+A trial is read from the latch outputs at 3 ns after the edge, or at 6 ns
+when they have not parted by then, and the decision bench's nudge and
+error exits follow.
+
+The sweep takes 12 overdrives from 10 uV to 10 mV, spaced evenly on a
+log scale. Each point is a full-scale cycle of the other sign and then
+the overdrive beyond its sense's trip point, so that both outputs change.
+The deck prints the second rising clock edge and the last crossing of
+half the supply by each output. A point whose outputs have not parted
+with its sense 3 ns after the edge runs again to 8 ns, and one that has
+not parted then stops the run.
+
+Fit
+~~~
+
+``katrim.tau`` takes each point's decision time from the clock edge to
+the later of the two crossings (DR13). It fits a straight line of
+decision time against ln(overdrive) on the three smallest overdrives and
+takes in the next point while the slope to it stays within 15 % of the
+fitted tau, so the curved part at large overdrive, where the preamp's own
+delay sets the time, is left out. This fixes the fit's range before
+proof_tau is judged (CR7), and the fit always starts at the smallest
+overdrives, where the latch governs if it governs anywhere (DR27).
+
+Each segment of the sweep is also set against the two C/gm values on a
+log scale. The handover is the first segment whose slope lies nearer the
+stacked pair's C/gm than the latch's, and it is the sweep's largest
+overdrive when the latch's is nearer all through.
+
+The metastable overdrive V_m is where the decision time reaches half a
+period, 1 ns. Where the sweep reaches 1 ns it is interpolated in
+ln(overdrive) between the two points about it, and below the sweep it
+comes from the fitted line. An input uniform over plus and minus 200 mV
+falls between the two senses' V_m with the probability
+p_err = (V_m+ + V_m-) / 400 mV.
+
+The ratio is the fitted tau over the latch's C/gm, taken for the sense
+whose ratio lies farther from 1 on a log scale. The post step fails, and
+the run gives no figure, when a figure is missing or not a number, when
+ngspice reported an error, when an output's last crossing is not after
+the clock edge, when fewer than three points are left, when the decision
+time does not fall with overdrive at the smallest overdrives, when the
+decision time at 10 mV is above half a period, or when a held pair shows
+no negative conductance.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - figure
+     - unit
+     - meaning
+   * - ratio
+     - ratio
+     - fitted tau over the latch's C/gm (row proof_tau)
+   * - p_err
+     - probability
+     - (V_m+ + V_m-) / 400 mV (stretch row metastability)
+   * - tau_ps, fit_low_uv, fit_high_uv
+     - ps, uV
+     - the fit of the sense behind the ratio and its range
+   * - tau_positive_ps, tau_negative_ps
+     - ps
+     - each sense's fitted tau, with its intercept at 1 uV, range and
+       number of points
+   * - metastable_positive_uv, metastable_negative_uv
+     - uV
+     - each sense's V_m
+   * - handover_positive_uv, handover_negative_uv
+     - uV
+     - where the slope comes nearer the stacked pair's C/gm
+   * - latch_cg_ps, stacked_cg_ps
+     - ps
+     - C/gm of the held latch and the held stacked pair, with their gm,
+       C and held levels printed by the deck
+   * - trip_positive_uv, trip_negative_uv
+     - uV
+     - trip point after full scale of the other sign, for each sense
+
+Results
+~~~~~~~
+
+The figures below come from ``make tau-figures JOBS=3`` on the
+schematic, which runs the bench at the five corners with ``signoff sim``,
+writes them to ``doc/tau_runs.json`` with ``python3 -m katrim.tau
+--collect`` and draws the sweeps with ``--plot``. The runs had a core
+each of an 8-core machine that other runs shared, and the time is from
+the run's deck to the end of its log. Both senses agree within 0.4 % in
+tau at every corner, and the table gives the positive sense.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 9 14 8 10 10 10 9
+
+   * - corner
+     - latch C/gm (ps)
+     - stacked C/gm (ps)
+     - tau (ps)
+     - fit range (uV)
+     - ratio
+     - handover (uV)
+     - V_m (uV)
+     - p_err
+     - time (min)
+   * - tt
+     - 49.4
+     - 10.5
+     - 38.4
+     - 10 to 2848
+     - 0.777
+     - 10000
+     - 0.00103
+     - 5.17e-09
+     - 2.4
+   * - ss_hot
+     - 82.2
+     - 16.0
+     - 52.6
+     - 10 to 5337
+     - 0.640
+     - 10000
+     - 4.09
+     - 2.05e-05
+     - 2.4
+   * - ss_cold
+     - 539.2
+     - 15.3
+     - 376.8
+     - 10 to 231
+     - 0.699
+     - 3899
+     - 495
+     - 2.47e-03
+     - 3.2
+   * - ff_hot
+     - 35.4
+     - 10.6
+     - 18.2
+     - 10 to 1520
+     - 0.514
+     - 14
+     - 2.28e-13
+     - 1.15e-18
+     - 3.1
+   * - ff_cold
+     - 29.0
+     - 8.0
+     - 22.5
+     - 10 to 2848
+     - 0.777
+     - 10000
+     - 7.78e-11
+     - 3.79e-16
+     - 3.5
+
+.. figure:: tau_curves.svg
+
+   Decision time against overdrive on the schematic, positive sense, one
+   curve a corner, with each fit dashed over its range
+   (``doc/tau_runs.json``).
+
+At tt the fit runs from 10 uV to 2.85 mV, and its slope of 38.4 ps is
+0.78 of the latch's C/gm, within the 0.7 to 1.43 of proof_tau. The slope
+lies below the latch's C/gm at every corner, by 22 to 49 %. The held
+latch has both tails fully on, while in a decision the latch takes over
+as dp and dn fall, and the stacked pair keeps amplifying through the
+tails. At ff_hot the slope of 18.2 ps lies nearer the stacked pair's
+10.6 ps than the latch's 35.4 ps on a log scale from the smallest
+overdrive on, so there the stacked pair sets the regeneration over the
+whole sweep. At ss_cold the slope still steepens towards the smallest
+overdrives, and 377 ps over 10 to 231 uV is 0.70 of the latch's 539 ps.
+
+The metastability row is met at the fast corners and missed at tt,
+ss_hot and ss_cold, as DR11, CR6 and CR29 expected. At ss_cold the
+decision time passes 1 ns at 495 uV, inside the sweep, so p_err there is
+measured and not extrapolated.
+
+Checks of the method
+~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_tau.py`` holds the method to these checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - check
+     - result
+   * - synthetic decision times t = t0 - tau ln(V), the later output
+       rising or falling, both senses
+     - tau recovered to 1e-9, and all 12 points in the fit
+   * - the same with the slope halved beyond 500 uV
+     - the fit stops below 500 uV with tau unchanged
+   * - a next slope 14 % and 16 % off the fitted tau
+     - taken in and left out
+   * - p_err at one point below the sweep, by hand
+     - 650 ps at 10 uV and 40 ps reach 1 ns at 1.5846e-3 uV, and
+       p_err = 7.923e-9
+   * - p_err at one point inside the sweep, by hand
+     - 1100 ps at 10 uV and 60 ps cross 1 ns at 52.94 uV, and
+       p_err = 2.647e-4
+   * - the bench's own small-signal lines on two cross-coupled
+       transconductances of 100 uS with 10 fF and 1 GOhm each
+     - gm 99.999 uS, C 10 fF and C/gm 100.001 ps, as by hand
+   * - the worse ratio of the two senses, both orders
+     - the sense farther from 1 on a log scale
+   * - fewer than three points, a rising slope, a missing or garbled
+       figure, an ngspice error, an output that does not cross after the
+       edge, a resolved latch or a pair without negative conductance, no
+       point within half a period
+     - each fails and gives no figure
+
+Bench time
+~~~~~~~~~~
+
+The five corners take 14.7 CPU minutes, from 2.4 minutes at tt to 3.5
+at ff_cold. The small-signal runs take a few seconds. The two bisections
+take 48 trials, the most of the time, and the sweep 24 points.

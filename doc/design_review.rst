@@ -93,7 +93,8 @@ Findings of the plan review
        pair_w8_l0p5 within 1%. The decision bench bisects its own trip
        point at each code and applies the 1 mV about it
        (``benches/decision.spice``, ``doc/comparator.rst``). The tau bench
-       is not built yet.
+       bisects its trip point after a full-scale cycle of each sign and
+       applies its overdrives beyond it (``doc/benches.rst``).
    * - DR5
      - Magic extracts no device from metal fingers and signoff refuses
        ideal capacitors, so LVS and the schematic cannot see the trim
@@ -165,15 +166,19 @@ Findings of the plan review
      - medium
      - Take gm and C from node-level small-signal runs at the held
        metastable point, and compute p_err in the tau deck itself.
-     - proof_tau, and a test of C/gm for one inverter pair against a hand
-       calculation (not built yet).
+     - proof_tau, met at tt on the schematic with a ratio of 0.777 in the
+       run of ``make tau-figures``, and ``tests/test_tau.py``, which runs
+       the bench's own small-signal lines on two cross-coupled
+       transconductances of known C/gm against a hand calculation.
    * - DR11
      - p_err below 1e-9 at ss_cold needs the 1 mV decision under about
        420 ps with tau near 37 ps, which the first design will not reach.
      - medium
      - The target is 1e-9 at tt and the fast corners. The stretch row is
        printed unmet where it misses.
-     - The metastability row at every corner (not built yet).
+     - The metastability row at every corner, met at ff_hot and ff_cold
+       and missed at tt (5.2e-9), ss_hot and ss_cold (2.5e-3) on the
+       schematic in the run of ``make tau-figures`` (``doc/benches.rst``).
 
 Cases of the second plan review
 -------------------------------
@@ -508,15 +513,18 @@ gives the new study's figure beside the first where the new study has one.
      - medium
      - No change. The metastability row is a stretch row and is printed
        unmet where it misses.
-     - The metastability row (row katrim:stretch:metastability).
+     - The metastability row, which the tau bench measures
+       (``doc/benches.rst``).
    * - CR7
      - The tau from the slope depends on the overdrive range of the fit,
        58 ps from 10 to 30 uV and 37 ps from 1 to 10 mV at tt, against
        58 ps from C/g.
      - low
      - The tau bench fixes its fit range before proof_tau is judged.
-     - proof_tau (rows comparator:spec:proof_tau and
-       katrim:bench:decision_vs_overdrive).
+     - The tau bench fits from the three smallest overdrives and stops
+       where the slope moves 15 % from the fit. At tt the fit runs from
+       10 uV to 2.85 mV with 38.4 ps (``doc/benches.rst``). proof_tau
+       waits for the layout (row comparator:spec:proof_tau).
    * - CR8
      - A plate-reset gate driven from the clock pin loads the pin with more
        than one inverter, and one reset finger a bit puts its switching
@@ -876,9 +884,9 @@ last columns come from its committed runs.
        and a period for each with the other stages' measured delays.
      - The regeneration table of ``doc/sizing.md`` and the period's hand
        value in ``tests/test_sizing.py``. At ss_cold the latch's tau is
-       825 ps and the stacked pair's 17.6 ps. The tau bench's fit over the
-       smallest overdrives is not built yet (row
-       katrim:bench:decision_vs_overdrive).
+       825 ps and the stacked pair's 17.6 ps. The tau bench fits over the
+       smallest overdrives and prints where the slope comes nearer the
+       stacked pair's C/gm (``doc/benches.rst``).
 
 Findings of the review of the revised topology
 ----------------------------------------------
@@ -1000,7 +1008,8 @@ sizes it assumed.
      - low
      - No change. The plan already expects the stretch row to miss at
        ss_cold.
-     - Row katrim:stretch:metastability.
+     - The metastability row, missed at ss_cold with 2.5e-3 on the
+       schematic (``doc/benches.rst``).
    * - CR30
      - The benches' bisection is not bound to two cycles a trial, and on
        silicon the first decision after the clock starts can be off by up
@@ -1122,7 +1131,8 @@ committed runs of ``make sizing``.
        ss_cold.
      - medium
      - No change. CR29 already records the miss.
-     - Row katrim:stretch:metastability.
+     - The metastability row, missed at ss_cold with 2.5e-3 on the
+       schematic (``doc/benches.rst``).
    * - RV18
      - Leaving out the self-timed stop departs from the plan, which calls
        it part of the design.
