@@ -163,13 +163,13 @@ while side < 2
     * A trial is read once the latch outputs are more than half the supply apart. One that has not resolved
     * after 3 ns runs again with a 6 ns evaluation, then once more 1 uV higher, and then stops the run.
     let decision = 0
-    tran 10p 6n
+    tran 20p 6n
     let latch_difference = v(xdut.xp) - v(xdut.xn)
     meas tran latch_read find latch_difference at=$&short_read
     let decision = latch_read
     destroy
     if abs(decision) < half
-      tran 10p 9n
+      tran 20p 9n
       let latch_difference = v(xdut.xp) - v(xdut.xn)
       meas tran latch_read find latch_difference at=$&long_read
       let decision = latch_read
@@ -178,7 +178,7 @@ while side < 2
     if abs(decision) < half
       let middle = middle + nudge
       alter vafter dc = middle
-      tran 10p 9n
+      tran 20p 9n
       let latch_difference = v(xdut.xp) - v(xdut.xn)
       meas tran latch_read find latch_difference at=$&long_read
       let decision = latch_read
@@ -252,14 +252,14 @@ while side < 2
     alter vbefore dc = before
     alter vafter dc = overdrive
     let read = short_read
-    tran 5p 6n
+    tran 10p 6n
     let output_difference = v(outp) - v(outn)
     meas tran output_read find output_difference at=$&read
     let output_end = output_read
     if sense * output_end < half
       destroy
       let read = long_read + 2e-9
-      tran 5p 11n
+      tran 10p 11n
       let output_difference = v(outp) - v(outn)
       meas tran output_read find output_difference at=$&read
       let output_end = output_read

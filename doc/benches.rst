@@ -459,11 +459,18 @@ Each sense of overdrive has its own trip point. The bisection runs 20
 steps between -72 and 80 mV with two cycles a trial, the first at full
 scale of the other sign, which is the cycle that comes before that
 sense's sweep. The memory of the full-scale cycle is then part of the
-trip point and not of the overdrive, which matters at ff_hot, where the
-two trip points lie 5.1 uV apart against a smallest overdrive of 10 uV.
+trip point and not of the overdrive. The two trip points lie 1.2 uV
+apart at ff_hot and within 0.3 uV of each other elsewhere, against a
+smallest overdrive of 10 uV.
 A trial is read from the latch outputs at 3 ns after the edge, or at 6 ns
 when they have not parted by then, and the decision bench's nudge and
-error exits follow.
+error exits follow. Trials take time steps of up to 20 ps and the sweep
+10 ps, which halves the bench's time against steps of 10 and 5 ps. That
+first form of the bench (commit 35d7369, whose ``doc/tau_runs.json``
+holds its figures) gave a tau 0.4 % higher at tt and 4 % higher at
+ff_hot, the same p_err at ss_cold and ss_hot, and trip points 2.5 uV
+either side of zero at ff_hot, so a trip point or memory below a few
+microvolts depends on the time step.
 
 The sweep takes 12 overdrives from 10 uV to 10 mV, spaced evenly on a
 log scale. Each point is a full-scale cycle of the other sign and then
@@ -551,8 +558,9 @@ schematic, which runs the bench at the five corners with ``signoff sim``,
 writes them to ``doc/tau_runs.json`` with ``python3 -m katrim.tau
 --collect`` and draws the sweeps with ``--plot``. The runs had a core
 each of an 8-core machine that other runs shared, and the time is from
-the run's deck to the end of its log. Both senses agree within 0.4 % in
-tau at every corner, and the table gives the positive sense.
+the run's deck to the end of its log. The table gives the positive
+sense. The two senses agree within 0.2 % in tau at every corner but
+ss_cold, where they differ by 4 %.
 
 .. list-table::
    :header-rows: 1
@@ -567,17 +575,17 @@ tau at every corner, and the table gives the positive sense.
      - handover (uV)
      - V_m (uV)
      - p_err
-     - time (min)
+     - time (s)
    * - tt
      - 49.4
      - 10.5
-     - 38.4
+     - 38.2
      - 10 to 2848
-     - 0.777
+     - 0.774
      - 10000
-     - 0.00103
-     - 5.17e-09
-     - 2.4
+     - 0.00097
+     - 4.87e-09
+     - 69
    * - ss_hot
      - 82.2
      - 16.0
@@ -585,39 +593,39 @@ tau at every corner, and the table gives the positive sense.
      - 10 to 5337
      - 0.640
      - 10000
-     - 4.09
+     - 4.1
      - 2.05e-05
-     - 2.4
+     - 65
    * - ss_cold
      - 539.2
      - 15.3
-     - 376.8
+     - 375.6
      - 10 to 231
-     - 0.699
+     - 0.697
      - 3899
-     - 495
+     - 494
      - 2.47e-03
-     - 3.2
+     - 81
    * - ff_hot
      - 35.4
      - 10.6
-     - 18.2
+     - 17.5
      - 10 to 1520
-     - 0.514
+     - 0.493
      - 14
-     - 2.28e-13
-     - 1.15e-18
-     - 3.1
+     - 5.23e-14
+     - 2.54e-19
+     - 64
    * - ff_cold
      - 29.0
      - 8.0
-     - 22.5
+     - 22.3
      - 10 to 2848
-     - 0.777
-     - 10000
-     - 7.78e-11
-     - 3.79e-16
-     - 3.5
+     - 0.769
+     - 7305
+     - 5.42e-11
+     - 2.75e-16
+     - 84
 
 .. figure:: tau_curves.svg
 
@@ -625,20 +633,20 @@ tau at every corner, and the table gives the positive sense.
    curve a corner, with each fit dashed over its range
    (``doc/tau_runs.json``).
 
-At tt the fit runs from 10 uV to 2.85 mV, and its slope of 38.4 ps is
-0.78 of the latch's C/gm, within the 0.7 to 1.43 of proof_tau. The slope
-lies below the latch's C/gm at every corner, by 22 to 49 %. The held
+At tt the fit runs from 10 uV to 2.85 mV, and its slope of 38.2 ps is
+0.77 of the latch's C/gm, within the 0.7 to 1.43 of proof_tau. The slope
+lies below the latch's C/gm at every corner, by 23 to 51 %. The held
 latch has both tails fully on, while in a decision the latch takes over
 as dp and dn fall, and the stacked pair keeps amplifying through the
-tails. At ff_hot the slope of 18.2 ps lies nearer the stacked pair's
+tails. At ff_hot the slope of 17.5 ps lies nearer the stacked pair's
 10.6 ps than the latch's 35.4 ps on a log scale from the smallest
 overdrive on, so there the stacked pair sets the regeneration over the
 whole sweep. At ss_cold the slope still steepens towards the smallest
-overdrives, and 377 ps over 10 to 231 uV is 0.70 of the latch's 539 ps.
+overdrives, and 376 ps over 10 to 231 uV is 0.70 of the latch's 539 ps.
 
 The metastability row is met at the fast corners and missed at tt,
 ss_hot and ss_cold, as DR11, CR6 and CR29 expected. At ss_cold the
-decision time passes 1 ns at 495 uV, inside the sweep, so p_err there is
+decision time passes 1 ns at 494 uV, inside the sweep, so p_err there is
 measured and not extrapolated.
 
 Checks of the method
@@ -679,6 +687,447 @@ Checks of the method
 Bench time
 ~~~~~~~~~~
 
-The five corners take 14.7 CPU minutes, from 2.4 minutes at tt to 3.5
-at ff_cold. The small-signal runs take a few seconds. The two bisections
-take 48 trials, the most of the time, and the sweep 24 points.
+The five corners take 6.1 CPU minutes, from 64 s at ff_hot to
+84 s at ff_cold. The small-signal runs take a few seconds. The two
+bisections take 48 trials, the most of the time, and the sweep 24 points.
+
+Overdrive recovery bench
+------------------------
+
+The overdrive recovery bench measures how far a full-scale decision of
+one sign holds back the next decision of the other sign, at trim code
+zero. One ngspice run at each corner bisects the trip point and then, in
+each order, searches the smallest overdrive of the other sign that is
+decided correctly within half a period of the full-scale cycle before it.
+``katrim.recovery`` judges every trial again from what the deck printed
+and gives ``recovery.vod_uv``, the worse of the two orders. A second
+search without the half-period limit gives ``recovery.memory_uv``, which
+the project's goal holds at the sizing report's memory target of 0.1 mV.
+
+Deck
+~~~~
+
+The circuit is the decision bench's. The comparator ``xdut`` sits at trim
+code zero with 25 fF on each output, its inputs come from ``binp`` and
+``binn`` with the full-scale cycle in ``vbefore`` and the trial in
+``vafter``, and the two-cycle clock has its second rising edge at 3 ns and
+stays high after it.
+
+The trip point is bisected in 20 steps with two cycles a trial, the first
+at the trial's own input, to about 0.15 uV. The nudge of an unresolved
+trial is 0.1 uV, within that resolution. Every transient of the run takes
+the same largest step of 20 ps, because at ff_hot the trip point moved by
+0.6 uV between steps of 10 and 20 ps, more than the searches resolve.
+
+Each order is a full-scale cycle of 200 mV and then the overdrive of the
+other sign about the trip point. The half-period search tries 10 mV and
+0.05 uV first and then bisects ln(overdrive) in 14 steps. A trial passes
+when both outputs cross half the supply within 1 ns of the second rising
+clock edge and end more than half the supply apart with the sense of the
+overdrive. The memory search asks only for the right sense 4 ns after
+the edge, and it bisects the bracket that the half-period search's trials
+leave, down to the same width. Two more transients of each sense time
+the 1 mV decision after a full-scale cycle and after a 1 mV cycle of the
+other sign.
+
+The deck prints each trial on one line with its search, sense, both
+inputs, the clock edge, the output difference held from the first cycle,
+both outputs' crossings (``none`` where an output does not cross, so no
+measure fails) and its own verdict.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 56
+
+   * - figure
+     - unit
+     - meaning
+   * - vod_uv
+     - uV
+     - smallest overdrive decided correctly within half a period, worse
+       of the two orders
+   * - vod_positive_uv, vod_negative_uv
+     - uV
+     - the same for a positive overdrive after negative full scale, and
+       the other way round
+   * - memory_uv, memory_positive_uv, memory_negative_uv
+     - uV
+     - smallest overdrive decided with the right sense at all (project
+       goal at 100 uV)
+   * - t_full_ps, t_full_positive_ps, t_full_negative_ps
+     - ps
+     - 1 mV decision time after a full-scale cycle of the other sign
+   * - t_small_ps, t_small_positive_ps, t_small_negative_ps
+     - ps
+     - 1 mV decision time after a 1 mV cycle of the other sign
+   * - trip_uv, trials
+     - uV, count
+     - bisected trip point and the number of trial lines
+
+A figure whose search passed at its lower end is printed as 0.05 uV with
+a line saying that it lies at or below that end. The post step pools each
+order's full-scale trials from both searches and the 1 mV timing, and
+fails, giving no figure, on a garbled or missing trial line, an ngspice
+error, a crossing that is missing where the deck judged the trial passed,
+a verdict that differs from its own, a passing trial below a failing one,
+a failing upper end or a search that stops short of its resolution.
+
+Results
+~~~~~~~
+
+The figures below come from ``signoff sim signoff/comparator.toml
+recovery kickback --schematic -j 5`` on the schematic, five runs at a time
+on an 8-core machine that other runs shared. The time is from the run's
+deck to the end of its log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 16 16 12 12 12 9
+
+   * - corner
+     - trip (uV)
+     - vod + / - (uV)
+     - memory + / - (uV)
+     - t_full (ps)
+     - t_small (ps)
+     - trials
+     - time (s)
+   * - tt
+     - -0.057
+     - 0.05 / 0.05
+     - 0.05 / 0.05
+     - 471.9
+     - 471.9
+     - 8
+     - 32
+   * - ss_hot
+     - 0.088
+     - 3.89 / 4.07
+     - 0.05 / 0.05
+     - 712.8
+     - 712.7
+     - 36
+     - 57
+   * - ss_cold
+     - 0.018
+     - 482.1 / 482.1
+     - 0.86 / 0.90
+     - 863.4
+     - 863.5
+     - 62
+     - 91
+   * - ff_hot
+     - 1.972
+     - 0.05 / 1.49
+     - 0.05 / 1.49
+     - 344.4
+     - 344.4
+     - 22
+     - 44
+   * - ff_cold
+     - 0.088
+     - 0.05 / 0.05
+     - 0.05 / 0.05
+     - 319.4
+     - 319.4
+     - 8
+     - 38
+
+The memory after a full-scale cycle is 1.5 uV or less at every corner,
+far inside the 0.1 mV target, and the 1 mV decision time after full scale
+equals the one after a 1 mV cycle within 0.1 ps. At tt and the fast
+corners the smallest overdrive decided within half a period is set by
+that memory. At ss_cold the decision time itself reaches 1 ns at 482 uV,
+so ``vod_uv`` there is a measure of speed and not of memory, which is why
+the goal bounds ``memory_uv``. A goal at 0.1 mV on ``vod_uv`` would fail
+the design at ss_cold, where the tau bench puts the same crossing at
+494 uV from its own trip points and sweep.
+
+Figures below 1 to 2 uV bound the memory rather than measure it. They
+depend on the time step and on the trip point's resolution, and at ff_hot
+steps of 10 ps gave both orders at the lower end where 20 ps gives
+1.49 uV in one.
+
+Checks of the method
+~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_recovery.py`` holds the method to these checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - check
+     - result
+   * - trials from a bisection against t(V) = t(1 mV) - tau ln((V - h) /
+       1 mV) with unequal memories in the two orders, one case set by
+       speed and one by the lower end
+     - the smallest overdrive of each order to the search's resolution
+       and the worse of the two, in both orders
+   * - the committed deck on a behavioural comparator with 20 uV of
+       memory and outputs driven through 8 kOhm into the bench's 25 fF
+     - both figures 20 +- 0.2 uV, and the decision time
+       0.693 x 8 kOhm x 25 fF = 138.6 ps within 5 ps, the 20 ps step's
+       error on the stand-in's abrupt switching
+   * - a trial at 999.9 ps and one at 1000.1 ps
+     - the first passes and the second fails
+   * - a missing crossing the deck judged passed, a garbled or missing
+       line, a run cut short, an ngspice error, a non-monotonic set, a
+       failing upper end, a search that stops short, a wrong verdict, an
+       output held delayed by 1 ns or stuck
+     - each fails and gives no figure
+
+Bench time
+~~~~~~~~~~
+
+The five corners take 4.4 CPU minutes, from 32 s at tt to 91 s at
+ss_cold, where the slow decisions need the memory search and the long
+reads. The trip point's bisection takes 24 to 35 transients of each run.
+
+Kickback bench
+--------------
+
+The kickback bench measures how far the comparator disturbs its own
+inputs when each is driven through 1 kOhm. One ngspice run at each corner
+bisects the trip point with the resistors in place, holds each of eight
+levels of each sign about it for three periods of a 500 MHz clock, and
+writes the disturbance at the inputs over the second period.
+``katrim.kickback`` takes the peaks as signoff's post step. The worst
+differential peak is ``kickback.v_mv`` (stretch row kickback, 5 mV, with
+the plan's target of 2 mV), and the worst common-mode peak is printed
+beside it.
+
+Deck
+~~~~
+
+The comparator ``xdut`` sits at trim code zero with 25 fF on each output,
+as in the decision bench. ``binp`` and ``binn`` drive ``source_p`` and
+``source_n`` at the common mode ``vdd/2`` plus and minus half the
+difference, and ``rsource_p`` and ``rsource_n`` of 1 kOhm join them to
+``inp`` and ``inn``. The clock comes through ``bclock``, which selects the
+decision bench's two-cycle trial clock or a 500 MHz pulse, as in the noise
+bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - step
+     - what it does
+   * - trip point
+     - Bisects the trip point as the decision bench does at code zero,
+       with two cycles a trial and twenty steps from -72 to 80 mV, which
+       leaves 0.15 uV, and a check a millivolt either side. Trials take
+       time steps of up to 40 ps.
+   * - levels
+     - Switches to the 500 MHz clock and runs one 6 ns transient at each
+       of 1, 2, 5, 10, 20, 50, 100 and 200 mV above and below the trip
+       point, the input held from the start, with time steps of up to
+       10 ps.
+   * - decision check
+     - Reads outp - outn at 4.9 ns, where the output stage holds the
+       decision of the second rising edge, and stops the run unless it is
+       more than half the supply apart with the sense of the level.
+   * - disturbance
+     - Writes the differential disturbance (v(inp) - v(inn)) -
+       (v(source_p) - v(source_n)) and the common-mode disturbance
+       (v(inp) + v(inn))/2 - (v(source_p) + v(source_n))/2 from 2.88 to
+       4.92 ns with ``cutout`` and ``wrdata``, one file a level and sign,
+       on the simulator's own points. The window from 2.9 to 4.9 ns holds
+       the rising clock edge at 3 ns and the falling one at 4 ns.
+   * - peaks
+     - ``python3 -m katrim.kickback`` takes the largest magnitude of each
+       disturbance over the window and the worst over all files.
+
+The input does not step, so the settling of the 1 kOhm sources into the
+input capacitance does not count, and what the files hold is the charge
+that the comparator itself draws.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - figure
+     - unit
+     - meaning
+   * - v_mv
+     - mV
+     - worst differential peak over all levels and signs (row kickback)
+   * - common_mv
+     - mV
+     - worst common-mode peak
+   * - worst_level_mv, common_level_mv
+     - mV
+     - the signed level at which each worst falls
+   * - v_mv_plus_L, v_mv_minus_L
+     - mV
+     - differential peak at level L mV above or below the trip point
+   * - common_mv_plus_L, common_mv_minus_L
+     - mV
+     - common-mode peak at that level
+   * - trip_uv, files
+     - uV, count
+     - bisected trip point and the files written, two a level
+
+The post step fails, and the run gives no figure, when a figure is
+missing or not a number, when the levels differ from the eight above,
+when a file is missing, unreadable or stray, holds a line that is not four
+finite numbers, has times that do not rise or that differ between its two
+vectors, does not cover the window, or has a step in the window longer
+than the transient's largest.
+
+Results
+~~~~~~~
+
+The figures below come from the same ``signoff sim`` run as the recovery
+bench's above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 16 14 14 14
+
+   * - corner
+     - trip (uV)
+     - v_mv
+     - worst level (mV)
+     - at 1 mV (mV)
+     - common_mv
+     - time (s)
+   * - tt
+     - -0.06
+     - 52.2
+     - 200
+     - 5.2
+     - 167.8
+     - 55
+   * - ss_hot
+     - -0.06
+     - 37.2
+     - 200
+     - 2.7
+     - 128.1
+     - 58
+   * - ss_cold
+     - 0.05
+     - 45.3
+     - 200
+     - 5.9
+     - 100.8
+     - 64
+   * - ff_hot
+     - 1.68
+     - 56.8
+     - 200
+     - 3.7
+     - 237.1
+     - 58
+   * - ff_cold
+     - 0.09
+     - 66.6
+     - 200
+     - 7.2
+     - 237.4
+     - 71
+
+The differential peak in mV at each level, the larger of the two signs,
+is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - level (mV)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - 1
+     - 5.18
+     - 2.67
+     - 5.94
+     - 3.73
+     - 7.21
+   * - 2
+     - 9.34
+     - 5.09
+     - 9.60
+     - 7.21
+     - 12.80
+   * - 5
+     - 17.43
+     - 10.54
+     - 13.21
+     - 15.24
+     - 23.07
+   * - 10
+     - 23.69
+     - 15.34
+     - 13.60
+     - 24.01
+     - 30.48
+   * - 20
+     - 24.73
+     - 17.57
+     - 11.48
+     - 31.33
+     - 30.81
+   * - 50
+     - 11.53
+     - 8.73
+     - 8.34
+     - 23.96
+     - 15.06
+   * - 100
+     - 23.94
+     - 17.29
+     - 19.11
+     - 26.65
+     - 29.99
+   * - 200
+     - 52.17
+     - 37.22
+     - 45.27
+     - 56.80
+     - 66.60
+
+The row is missed at every corner, by 7 to 13 times, and the fast cold
+corner is worst. The worst falls at full scale at every corner, and even
+at 1 mV the disturbance is 2.7 to 7.2 mV. The common-mode disturbance is
+100 to 237 mV. At full scale it peaks 90 to 140 ps after the rising clock
+edge, when the buffered clock turns the preamp's tail on and the input
+pair's sources fall, except at ff_cold, where the peak after the falling
+edge is the larger. The differential peak comes 90 to 150 ps after the
+rising edge at every corner. It follows how unevenly the pair shares the
+charge, so it grows with the level. Review cases CR11 and CR28 expected
+the kickback through the input pair's gate-drain overlap, and the design
+has no input switch or neutralisation to hold it back. The schematic is
+symmetric, and the two signs agree within 0.013 mV.
+
+Checks of the method
+~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_kickback.py`` runs the committed deck on a behavioural
+comparator whose inputs are capacitors only. 0.2 fF from the clock into
+100 fF behind 1 kOhm, with the clock's 50 ps ramp, gives
+7.2 uA x 1 kOhm x (1 - exp(-0.5)) = 2.833 mV by hand, and the bench
+gives 2.834 mV, with half of it in the common mode. The tests also take
+peaks of each sign in both orders, the worst level in both orders, and
+fail on each of the faults the post step names above. The time steps were
+chosen in runs made while the bench was set up, which were not kept.
+There, peaks with steps of 10 ps came within 1.7 % of those with 1 ps at
+tt and ff_cold at 1 and 200 mV, and trials with steps of 40 ps found the
+trip point within the search's resolution of those with 10 ps at tt and
+ss_cold.
+
+Bench time
+~~~~~~~~~~
+
+The five corners take 5.1 CPU minutes in the run above, whose five runs
+shared the machine with the recovery bench's.

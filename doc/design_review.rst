@@ -166,7 +166,7 @@ Findings of the plan review
      - medium
      - Take gm and C from node-level small-signal runs at the held
        metastable point, and compute p_err in the tau deck itself.
-     - proof_tau, met at tt on the schematic with a ratio of 0.777 in the
+     - proof_tau, met at tt on the schematic with a ratio of 0.774 in the
        run of ``make tau-figures``, and ``tests/test_tau.py``, which runs
        the bench's own small-signal lines on two cross-coupled
        transconductances of known C/gm against a hand calculation.
@@ -177,7 +177,7 @@ Findings of the plan review
      - The target is 1e-9 at tt and the fast corners. The stretch row is
        printed unmet where it misses.
      - The metastability row at every corner, met at ff_hot and ff_cold
-       and missed at tt (5.2e-9), ss_hot and ss_cold (2.5e-3) on the
+       and missed at tt (4.9e-9), ss_hot and ss_cold (2.5e-3) on the
        schematic in the run of ``make tau-figures`` (``doc/benches.rst``).
 
 Cases of the second plan review
@@ -523,7 +523,7 @@ gives the new study's figure beside the first where the new study has one.
      - The tau bench fixes its fit range before proof_tau is judged.
      - The tau bench fits from the three smallest overdrives and stops
        where the slope moves 15 % from the fit. At tt the fit runs from
-       10 uV to 2.85 mV with 38.4 ps (``doc/benches.rst``). proof_tau
+       10 uV to 2.85 mV with 38.2 ps (``doc/benches.rst``). proof_tau
        waits for the layout (row comparator:spec:proof_tau).
    * - CR8
      - A plate-reset gate driven from the clock pin loads the pin with more
@@ -574,8 +574,9 @@ gives the new study's figure beside the first where the new study has one.
      - medium
      - No change in the first sizing study (commit c3e7167), which ran no
        kickback deck. The new study runs none either (CR28).
-     - The kickback bench and row (rows katrim:bench:kickback and
-       katrim:stretch:kickback).
+     - The kickback bench and stretch row, missed at every corner on the
+       schematic with 37 to 67 mV, worst at ff_cold and full scale
+       (``doc/benches.rst``).
 
 Findings of the review of the drawn trim bank
 ---------------------------------------------
@@ -1001,7 +1002,9 @@ sizes it assumed.
      - No change. The study ran no kickback deck. The row is stretch and
        is to be printed unmet where it misses. A self-timed stop limits
        the drain swing and is to be measured for kickback.
-     - Rows katrim:bench:kickback and katrim:stretch:kickback.
+     - The kickback bench, which measures 52.2 mV at tt and 66.6 mV at
+       ff_cold on the schematic, both at full scale
+       (``doc/benches.rst``).
    * - CR29
      - With a tau near 37 ps at ss_cold, p_err is about 1e-3 at a 951 ps
        decision, far above 1e-9.

@@ -62,7 +62,7 @@ def run(deck, folder, names, optional=()):
 
 
 def test_bench_decks_are_plain_with_a_title():
-    for name in ("decision", "power"):
+    for name in ("decision", "power", "noise", "tau", "recovery", "kickback"):
         deck = bench(name)
         first = deck.splitlines()[0]
         assert first.startswith("*") and "netlisted by xschem" in first

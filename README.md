@@ -2,7 +2,7 @@
 
 Katrim is a trimmable clocked comparator for the front end of a dithered, oversampled 1-bit ADC, and the Python library of analog layout primitives that the comparator is built from. It is drawn on SKY130 with only the nfet_01v8 and pfet_01v8 devices and runs from a 1.8 V supply. Every transistor is placed by one of the project's own generators, which call Magic's sky130 device generators and draw their own wiring. No kit cell or macro is copied.
 
-The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`, `doc/sizing.md`) settled the revised topology and its sizes. The comparator's schematic is drawn from them in xschem, stage by stage, and the decision and power benches run on it at every corner (`doc/comparator.rst`). On the schematic the decision rows are met. Power is more than its limit at every corner. The lock marks the power row out of reach in this topology, because the switched capacitance that the decision time and the trim coverage need draws more than the 300 uW limit at ff_hot on the input drains, clock nets and outputs alone. The three attempts behind that mark are recorded in the lock and in `doc/sizing.md` (Attempts at the power row), and the row stays on the pending list, printed as unmet with its best figure. The pre-layout netlist, which adds the extracted capacitor array, meets the decision limit at ss_cold with 4 % in hand before any other wiring. The noise bench fits the comparator's decision probability near its trip point with trnoise sources sized from a noise analysis of the preamp (`doc/benches.rst`). On the schematic the noise is within its limit at four corners and at it at ff_hot, and the fit comes out a third above the noise analysis's prediction at tt. The layout and the other benches are still open and are listed in `signoff/pending`.
+The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`, `doc/sizing.md`) settled the revised topology and its sizes. The comparator's schematic is drawn from them in xschem, stage by stage, and the decision and power benches run on it at every corner (`doc/comparator.rst`). On the schematic the decision rows are met. Power is more than its limit at every corner. The lock marks the power row out of reach in this topology, because the switched capacitance that the decision time and the trim coverage need draws more than the 300 uW limit at ff_hot on the input drains, clock nets and outputs alone. The three attempts behind that mark are recorded in the lock and in `doc/sizing.md` (Attempts at the power row), and the row stays on the pending list, printed as unmet with its best figure. The pre-layout netlist, which adds the extracted capacitor array, meets the decision limit at ss_cold with 4 % in hand before any other wiring. The noise bench fits the comparator's decision probability near its trip point with trnoise sources sized from a noise analysis of the preamp (`doc/benches.rst`). On the schematic the noise is within its limit at four corners and at it at ff_hot, and the fit comes out a third above the noise analysis's prediction at tt. The tau bench measures the regeneration time constant from the decision time against overdrive and from small-signal runs of the latch held at its metastable point, and from the first it gives the probability of a metastable decision. On the schematic the two agree within proof_tau's bounds at tt, and the metastability stretch row is met at the fast corners and missed at tt, ss_hot and ss_cold. The overdrive recovery bench finds at most 1.5 uV of memory after a full-scale decision, and the kickback bench finds 37 to 67 mV of disturbance at the inputs behind 1 kOhm, far above the 5 mV of its stretch row. The layout and the other benches are still open and are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -18,6 +18,8 @@ On a fresh machine two commands do all the set-up.
 `make prelayout` writes the comparator's pre-layout netlist, the schematic with the extracted capacitor array in each trim bank, and `make prelayout-figures JOBS=N` runs the decision and power benches on it at every corner with `signoff sim`.
 
 `make noise-figures JOBS=5` runs the noise bench at every corner and the power bench at tt on the schematic with `signoff sim`, and writes their figures to `doc/noise_runs.json`, which the benches manual quotes and which is committed. It takes about 35 minutes, most of it the typical corner's 1002 noisy decisions.
+
+`make tau-figures JOBS=3` runs the tau bench at every corner on the schematic with `signoff sim`, writes its figures and sweeps to `doc/tau_runs.json` and draws the sweeps into `doc/tau_curves.svg`. Both are committed and quoted in the benches manual. It takes about 6 minutes.
 
 `make sizing` reruns the sizing study. It is not part of `make`, because it takes about 16 minutes on eight cores (`make sizing JOBS=8`) and rewrites the committed `doc/sizing.md`, `doc/sizing_runs.json` and `katrim/sizing_result.toml`. `python -m katrim.sizing --report-only` writes the report and the result again from the committed figures. Its tests run with `make test`.
 
@@ -41,13 +43,13 @@ On a fresh machine two commands do all the set-up.
 
 | folder | contents |
 |---|---|
-| katrim/ | the Python package: primitives, the list of test cells, the build driver, checks, the sizing study and its probe decks, and the pre-layout netlist |
+| katrim/ | the Python package: primitives, the list of test cells, the build driver, checks, the sizing study and its probe decks, the pre-layout netlist and the benches' post steps |
 | xschem/ | schematics of the test cells, the comparator's stages and symbols in comparator/, and the testbenches in benches/ |
-| benches/ | the decision, power and noise decks, netlisted by xschem and committed |
+| benches/ | the decision, power, noise, tau, overdrive recovery and kickback decks, netlisted by xschem and committed |
 | signoff/ | comparator.toml, the copied limits and the pending list |
 | studies/ | probe decks and scripts behind design-review findings |
 | tests/ | pytest tests, with cases/ written here, fixtures/ taken from elsewhere and faults/ |
-| doc/ | primitives manual, comparator schematic, benches manual, sizing report, the noise bench's figures and the design review table |
+| doc/ | primitives manual, comparator schematic, benches manual, sizing report, the noise and tau benches' figures, the tau bench's drawing and the design review table |
 
 ## Verification
 
@@ -66,6 +68,17 @@ The times below were taken on an 8-core machine, with the build limited to two w
 
 The build, `make checks` and `make prelayout` rows are from the landing of issue 5, since those steps did not change. `make test` was timed on commit c48e730 on its own. The `signoff run` figure is the sum of its checks' times, and the `.ci/run` figure the whole run, in the `.ci/run` on c48e730.
 
-`signoff run` runs the decision, power and noise benches at the five corners in parallel. The decision and power benches take about 15 CPU minutes on the schematic and the noise bench about 73, of which its run at tt takes 33 minutes alone and sets the time of the specification check. On two cores the benches would take about 44 minutes, which leaves little of the hour for the rest of CI. `doc/comparator.rst` gives the decision and power benches' time per corner on the schematic and on the pre-layout netlist, and `doc/benches.rst` the noise bench's.
+`signoff run` runs the decision, power, noise, tau, overdrive recovery and kickback benches at the five corners in parallel. The table gives each bench's time per corner on the schematic, from the deck to the end of its log, with the run that each row comes from. Each run had a core of an 8-core machine, five or three at a time, and the machine was shared with other runs in some of them.
+
+| bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | all five | run |
+|---|---|---|---|---|---|---|---|
+| decision | 106 s | 108 s | 123 s | 108 s | 121 s | 9.4 min | `doc/comparator.rst`, Bench times |
+| power | 64 s | 65 s | 64 s | 63 s | 69 s | 5.4 min | `doc/comparator.rst`, Bench times |
+| noise | 32.6 min | 7.7 min | 6.6 min | 12.6 min | 13.6 min | 73.1 min | `make noise-figures JOBS=5` |
+| tau | 69 s | 65 s | 81 s | 64 s | 84 s | 6.1 min | `make tau-figures JOBS=5` |
+| overdrive recovery | 32 s | 57 s | 91 s | 44 s | 38 s | 4.4 min | `signoff sim` of recovery and kickback, `-j 5` |
+| kickback | 55 s | 58 s | 64 s | 58 s | 71 s | 5.1 min | the same run |
+
+The benches take about 104 CPU minutes in all. The plan's budget gives 20 to the decision, power, tau, recovery and kickback benches together, which take about 30, and 20 to the noise bench, which takes 73. On this machine the noise bench's run at tt, 33 minutes alone, sets the time of the specification check, and the other runs finish beside it. On the plan's 2-core machine the benches would take about 52 minutes, which with the build, the tests and the layout checks would not fit the hour.
 
 The last `signoff run`, in the `.ci/run` on c48e730, ended in `SIGNOFF OPEN`. The lock check passed, the committed bench decks equal the ones netlisted from their testbenches, DRC, LVS and extraction passed on all seventeen cells, and both faults were caught (a guard ring left open on one side by the guard-ring rule, and the MSB plate fingers lifted off their switch by the capacitor ratio check, while LVS still matched). On the comparator's schematic the decision and decision_correct rows are met at all five corners and the power row is missed at all five. In that run's trnoise draw the noise row was met at all five corners, 486.7 uV at ff_hot, and proof_noise came out 1.20 at tt. Both stay open on the pending list, for the layout and because a draw can fall on either side of their bounds. The rows that wait for the layout or for other benches are open there too.
