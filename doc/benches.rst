@@ -644,6 +644,12 @@ overdrive on, so there the stacked pair sets the regeneration over the
 whole sweep. At ss_cold the slope still steepens towards the smallest
 overdrives, and 376 ps over 10 to 231 uV is 0.70 of the latch's 539 ps.
 
+The hold network stays in the transients at 1 TOhm. At 1 mV the sweep,
+interpolated in ln(overdrive), gives 470.7 ps at tt against 471.9 ps for
+the overdrive recovery bench's 1 mV decision after full scale, which has
+no hold network, and the two agree within 1.1 ps at every corner but
+ss_cold, where the curve is steepest and they differ by 5.1 ps.
+
 The metastability row is met at the fast corners and missed at tt,
 ss_hot and ss_cold, as DR11, CR6 and CR29 expected. At ss_cold the
 decision time passes 1 ns at 494 uV, inside the sweep, so p_err there is

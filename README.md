@@ -2,7 +2,7 @@
 
 Katrim is a trimmable clocked comparator for the front end of a dithered, oversampled 1-bit ADC, and the Python library of analog layout primitives that the comparator is built from. It is drawn on SKY130 with only the nfet_01v8 and pfet_01v8 devices and runs from a 1.8 V supply. Every transistor is placed by one of the project's own generators, which call Magic's sky130 device generators and draw their own wiring. No kit cell or macro is copied.
 
-The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`, `doc/sizing.md`) settled the revised topology and its sizes. The comparator's schematic is drawn from them in xschem, stage by stage, and the decision and power benches run on it at every corner (`doc/comparator.rst`). On the schematic the decision rows are met. Power is more than its limit at every corner. The lock marks the power row out of reach in this topology, because the switched capacitance that the decision time and the trim coverage need draws more than the 300 uW limit at ff_hot on the input drains, clock nets and outputs alone. The three attempts behind that mark are recorded in the lock and in `doc/sizing.md` (Attempts at the power row), and the row stays on the pending list, printed as unmet with its best figure. The pre-layout netlist, which adds the extracted capacitor array, meets the decision limit at ss_cold with 4 % in hand before any other wiring. The noise bench fits the comparator's decision probability near its trip point with trnoise sources sized from a noise analysis of the preamp (`doc/benches.rst`). On the schematic the noise is within its limit at four corners and at it at ff_hot, and the fit comes out a third above the noise analysis's prediction at tt. The tau bench measures the regeneration time constant from the decision time against overdrive and from small-signal runs of the latch held at its metastable point, and from the first it gives the probability of a metastable decision. On the schematic the two agree within proof_tau's bounds at tt, and the metastability stretch row is met at the fast corners and missed at tt, ss_hot and ss_cold. The overdrive recovery bench finds at most 1.5 uV of memory after a full-scale decision, and the kickback bench finds 37 to 67 mV of disturbance at the inputs behind 1 kOhm, far above the 5 mV of its stretch row. The layout and the other benches are still open and are listed in `signoff/pending`.
+The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`, `doc/sizing.md`) settled the revised topology and its sizes. The comparator's schematic is drawn from them in xschem, stage by stage, and the decision and power benches run on it at every corner (`doc/comparator.rst`). On the schematic the decision rows are met. Power is more than its limit at every corner. The lock marks the power row out of reach in this topology, because the switched capacitance that the decision time and the trim coverage need draws more than the 300 uW limit at ff_hot on the input drains, clock nets and outputs alone. The three attempts behind that mark are recorded in the lock and in `doc/sizing.md` (Attempts at the power row), and the row stays on the pending list, printed as unmet with its best figure. The pre-layout netlist, which adds the extracted capacitor array, meets the decision limit at ss_cold with 4 % in hand before any other wiring. The noise bench fits the comparator's decision probability near its trip point with trnoise sources sized from a noise analysis of the preamp (`doc/benches.rst`). On the schematic, in the run of `make noise-figures`, the noise is within its limit at four corners and at it at ff_hot, and the fit comes out a third above the noise analysis's prediction at tt. Each run is a fresh draw, and CI's draws have fallen above the limit at ss_hot and ff_hot. The tau bench measures the regeneration time constant from the decision time against overdrive and from small-signal runs of the latch held at its metastable point, and from the first it gives the probability of a metastable decision. On the schematic the two agree within proof_tau's bounds at tt, and the metastability stretch row is met at the fast corners and missed at tt, ss_hot and ss_cold. The overdrive recovery bench finds at most 1.5 uV of memory after a full-scale decision, and the kickback bench finds 37 to 67 mV of disturbance at the inputs behind 1 kOhm, far above the 5 mV of its stretch row. The layout and the other benches are still open and are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -61,12 +61,13 @@ The times below were taken on an 8-core machine, with the build limited to two w
 | build of the seventeen test cells, their netlists, the comparator's netlist and the bench decks | 15 s |
 | `make checks` (guard-ring rule, extraction of the three arrays, ratio and bank DNL checks) | 34 s |
 | `make prelayout` (extraction of the array and the pre-layout netlist) | 17 s |
-| `signoff run` (lock, rebuilt decks, DRC, LVS, extraction, specification, the two faults) | about 2410 s |
-| whole `.ci/run`, package installs included, building on all eight cores as CI does | 2593 s |
+| `signoff run` (lock, rebuilt decks, DRC, LVS, extraction, specification, goal, the two faults) | about 1510 s |
+| whole `.ci/run`, package installs included, building on all eight cores as CI does | 1727 s |
 | `make noise-figures JOBS=5`, not part of CI | about 34 min |
+| `make tau-figures JOBS=5`, not part of CI | about 2 min |
 | `make sizing JOBS=8`, not part of CI | 938 s |
 
-The build, `make checks` and `make prelayout` rows are from the landing of issue 5, since those steps did not change. `make test` was timed on commit c48e730 on its own. The `signoff run` figure is the sum of its checks' times, and the `.ci/run` figure the whole run, in the `.ci/run` on c48e730.
+The build, `make checks` and `make prelayout` rows are from the landing of issue 5, since those steps did not change. `make test` was timed on commit c48e730 on its own, and in the `.ci/run` on afc434d its two groups took 111 s and 178 s side by side. The `signoff run` figure is the sum of its checks' times, and the `.ci/run` figure the whole run, in the `.ci/run` on afc434d.
 
 `signoff run` runs the decision, power, noise, tau, overdrive recovery and kickback benches at the five corners in parallel. The table gives each bench's time per corner on the schematic, from the deck to the end of its log, with the run that each row comes from. Each run had a core of an 8-core machine, five or three at a time, and the machine was shared with other runs in some of them.
 
@@ -81,4 +82,4 @@ The build, `make checks` and `make prelayout` rows are from the landing of issue
 
 The benches take about 104 CPU minutes in all. The plan's budget gives 20 to the decision, power, tau, recovery and kickback benches together, which take about 30, and 20 to the noise bench, which takes 73. On this machine the noise bench's run at tt, 33 minutes alone, sets the time of the specification check, and the other runs finish beside it. On the plan's 2-core machine the benches would take about 52 minutes, which with the build, the tests and the layout checks would not fit the hour.
 
-The last `signoff run`, in the `.ci/run` on c48e730, ended in `SIGNOFF OPEN`. The lock check passed, the committed bench decks equal the ones netlisted from their testbenches, DRC, LVS and extraction passed on all seventeen cells, and both faults were caught (a guard ring left open on one side by the guard-ring rule, and the MSB plate fingers lifted off their switch by the capacitor ratio check, while LVS still matched). On the comparator's schematic the decision and decision_correct rows are met at all five corners and the power row is missed at all five. In that run's trnoise draw the noise row was met at all five corners, 486.7 uV at ff_hot, and proof_noise came out 1.20 at tt. Both stay open on the pending list, for the layout and because a draw can fall on either side of their bounds. The rows that wait for the layout or for other benches are open there too.
+The last `signoff run`, in the `.ci/run` on afc434d, ended in `SIGNOFF OPEN`. The lock check passed, the six committed bench decks equal the ones netlisted from their testbenches, DRC, LVS and extraction passed on all seventeen cells, the goal on the memory after full scale passed with 1.49 uV at worst, and both faults were caught (a guard ring left open on one side by the guard-ring rule, and the MSB plate fingers lifted off their switch by the capacitor ratio check, while LVS still matched). On the comparator's schematic the decision and decision_correct rows are met at all five corners and the power row is missed at all five. proof_tau is met at tt with 0.774. The stretch rows are printed: kickback missed at all five corners, 66.6 mV at ff_cold, and metastability missed at tt, ss_hot and ss_cold, 2.5e-3 there. In that run's trnoise draw the noise row was missed at ss_hot and ff_hot, 555.2 and 577.3 uV, and met at the other three, and proof_noise came out 1.25 at tt. The draws at the corners of 240 decisions scatter more than the fit's stated error, since the run of `make noise-figures` gave 341 and 503 uV there. Both rows stay open on the pending list, for the layout and because a draw can fall on either side of their bounds. The rows that wait for the layout or for other benches are open there too.
