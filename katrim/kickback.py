@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from katrim.noise import read_figures
+from katrim import spice
 
 LEVELS_MV = (1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0)
 SIDES = ("positive", "negative")
@@ -27,14 +27,6 @@ class Peaks:
     level_mv: float
     differential_mv: float
     common_mv: float
-
-
-def figure(figures, name):
-    if name not in figures:
-        raise KickbackError(f"the bench printed no {name}")
-    if figures[name] is None:
-        raise KickbackError(f"figure {name} is not a number")
-    return figures[name]
 
 
 def file_name(number, side):
@@ -96,12 +88,21 @@ def peak(times, values, start, stop):
     return float(np.max(np.abs(np.concatenate([inside, ends]))))
 
 
+def read_run(text):
+    """The deck's figures and the levels it printed, one more than the plan's looked for so that an extra shows."""
+    levels = tuple(f"level_mv_{number}" for number in range(1, len(LEVELS_MV) + 2))
+    try:
+        return spice.parse(text, DECK_FIGURES, optional=levels)
+    except spice.SpiceError as error:
+        raise KickbackError(str(error)) from None
+
+
 def levels(figures):
     """The levels in mV that the bench printed, which must be the plan's."""
     found = []
     number = 1
     while f"level_mv_{number}" in figures:
-        found.append(figure(figures, f"level_mv_{number}"))
+        found.append(figures[f"level_mv_{number}"])
         number += 1
     if len(found) != len(LEVELS_MV) or any(abs(level / planned - 1) > 1e-9 for level, planned in
                                            zip(found, LEVELS_MV)):
@@ -112,9 +113,7 @@ def levels(figures):
 def evaluate(text, folder):
     """Peaks of each level and side of one run, from its log and the files it wrote."""
     folder = Path(folder)
-    figures = read_figures(text)
-    for name in DECK_FIGURES:
-        figure(figures, name)
+    figures = read_run(text)
     start = 1e-9 * figures["window_start_ns"]
     stop = 1e-9 * figures["window_stop_ns"]
     largest_step = 1e-12 * figures["largest_step_ps"]

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from katrim.spice import FIGURE, NGSPICE_ERROR
+from katrim import spice
 
 LOWER_END = 5e-8
 UPPER_END = 1e-2
@@ -86,31 +86,6 @@ class Trial:
         if own is None and criterion == self.search:
             return bool(self.verdict_printed)
         return own
-
-
-def read_figures(text):
-    """The values printed as name = number, by name, in the order printed."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found.setdefault(match.group(1), []).append(match.group(2))
-    return found
-
-
-def figure(figures, name):
-    values = figures.get(name)
-    if not values:
-        raise RecoveryError(f"the bench printed no {name}")
-    if len(values) > 1:
-        raise RecoveryError(f"the bench printed {name} {len(values)} times")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise RecoveryError(f"figure {name} is not a number: {values[0]!r}") from None
-    if not math.isfinite(value):
-        raise RecoveryError(f"figure {name} is not finite: {values[0]!r}")
-    return value
 
 
 def crossing(text):
@@ -211,13 +186,12 @@ def decision_time(trials, sense, before, half, label):
 
 def evaluate(text):
     """Figures of one run of the recovery bench from its log, and notes on figures at the search's lower end."""
-    error = NGSPICE_ERROR.search(text)
-    if error:
-        raise RecoveryError(f"the run reported: {error.group(0).strip()}")
-    figures = read_figures(text)
-    half = figure(figures, "supply_v") / 2
-    count = figure(figures, "trials")
-    figure(figures, "trip_uv")
+    try:
+        figures = spice.parse(text, ("supply_v", "trials", "trip_uv"))
+    except spice.SpiceError as error:
+        raise RecoveryError(str(error)) from None
+    half = figures["supply_v"] / 2
+    count = figures["trials"]
     trials = read_trials(text)
     if [trial.index for trial in trials] != list(range(1, len(trials) + 1)) or len(trials) != count:
         raise RecoveryError(f"the log holds {len(trials)} trial lines numbered "

@@ -201,9 +201,9 @@ def test_post_fails_on_a_stray_file(tmp_path):
 
 
 @pytest.mark.parametrize("changes, says", [
-    ({"trip_uv": None}, "printed no trip_uv"),
-    ({"files": None}, "printed no files"),
-    ({"window_stop_ns": None}, "printed no window_stop_ns"),
+    ({"trip_uv": None}, "did not print trip_uv"),
+    ({"files": None}, "did not print files"),
+    ({"window_stop_ns": None}, "did not print window_stop_ns"),
     ({"largest_step_ps": "5ps"}, "not a number"),
     ({"files": "15"}, "wrote 15 files"),
     ({"level_mv_8": None}, "not the plan's"),

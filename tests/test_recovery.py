@@ -212,7 +212,7 @@ def test_a_missing_trial_line_fails():
 @pytest.mark.parametrize("name", ["trials", "supply_v", "trip_uv"])
 def test_a_missing_figure_fails(name):
     text = re.sub(rf"^{name} = .*$", "", good_log(), flags=re.M)
-    with pytest.raises(recovery.RecoveryError, match=f"printed no {name}"):
+    with pytest.raises(recovery.RecoveryError, match=f"did not print {name}"):
         recovery.evaluate(text)
 
 
@@ -223,7 +223,7 @@ def test_a_run_cut_short_fails():
 
 
 def test_an_error_in_the_log_fails():
-    with pytest.raises(recovery.RecoveryError, match="the run reported"):
+    with pytest.raises(recovery.RecoveryError, match="ngspice reported"):
         recovery.evaluate(good_log() + "error: trial at 1e-05 V did not resolve, latch outputs 0.1 V apart\n")
 
 
