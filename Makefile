@@ -9,7 +9,7 @@ cells = $(shell $(PYTHON) -c 'from katrim.cells import TEST_CELLS; print(*TEST_C
 banks = caparray_l0p5 caparray_l0p74 caparray_l1p525
 bank_cell = caparray_l1p525
 
-.PHONY: all layouts netlists comparator benches prelayout prelayout-figures noise-figures tau-figures signoff checks rings ratios test test-slow test-other sizing clean
+.PHONY: all layouts netlists comparator benches prelayout noise-figures tau-figures trim-figures mc signoff checks rings ratios test test-slow test-other sizing clean
 
 all: checks signoff
 
@@ -52,21 +52,17 @@ build/benches/%.spice: xschem/benches/%.sch xschem/comparator/comparator.sym
 	echo '.end' >> $@
 
 # The pre-layout netlist places the extracted capacitor array in each
-# trim bank, which the schematic cannot show, and its decision and power
-# figures are simulated by signoff on the same benches.
+# trim bank, which the schematic cannot show. Every bench runs on it
+# until the comparator is laid out.
 prelayout: layouts netlists
 	signoff extract $(SIGNOFF_CONFIG) $(bank_cell)
 	$(PYTHON) -m katrim.prelayout build/schematic/comparator.spice build/extracted/$(bank_cell).spice \
 	  build/prelayout/comparator.spice
 
-prelayout-figures: prelayout benches
-	signoff sim $(SIGNOFF_CONFIG) decision power --schematic -j $(JOBS) --out build/prelayout/signoff \
-	  -D comparator_netlist=build/prelayout/comparator.spice
-
 # The noise bench at every corner and the power bench at the typical one,
 # whose figures katrim.noise gathers into doc/noise_runs.json for the
 # benches manual.
-noise-figures: netlists benches
+noise-figures: prelayout benches
 	signoff sim $(SIGNOFF_CONFIG) noise --schematic -j $(JOBS) --out build/noise/signoff
 	signoff sim $(SIGNOFF_CONFIG) power --schematic --corner tt --out build/noise/power
 	$(PYTHON) -m katrim.noise --collect build/noise/signoff/spec/noise --power build/noise/power/spec/power/tt/run.log
@@ -74,10 +70,30 @@ noise-figures: netlists benches
 # The tau bench at every corner, whose sweeps katrim.tau gathers into
 # doc/tau_runs.json and draws into doc/tau_curves.svg for the benches
 # manual.
-tau-figures: netlists benches
+tau-figures: prelayout benches
 	signoff sim $(SIGNOFF_CONFIG) tau --schematic -j $(JOBS) --out build/tau/signoff
 	$(PYTHON) -m katrim.tau --collect build/tau/signoff/spec/tau
 	$(PYTHON) -m katrim.tau --plot doc/tau_curves.svg
+
+# The trim bench at every corner, whose transfers katrim.trim gathers
+# into doc/trim_runs.json for the benches manual.
+trim-figures: prelayout benches
+	signoff sim $(SIGNOFF_CONFIG) trim --schematic -j $(JOBS) --out build/trim/signoff
+	$(PYTHON) -m katrim.trim --collect build/trim/signoff/spec/trim
+
+# The calib bench on SAMPLES mismatch samples at every corner, outside
+# CI, written by katrim.mc into doc/mc_runs.json, doc/monte_carlo.md and
+# doc/mc_histograms.svg with the time the runs took.
+SAMPLES ?= 500
+all_corners = tt,ss_hot,ss_cold,ff_hot,ff_cold
+
+mc: prelayout benches
+	@start=$$(date +%s); \
+	signoff sim $(SIGNOFF_CONFIG) calib --schematic --corner $(all_corners) --samples $(SAMPLES) -j $(JOBS) \
+	  --out build/mc/signoff || exit 1; \
+	end=$$(date +%s); \
+	$(PYTHON) -m katrim.mc --collect build/mc/signoff/spec/calib --seconds $$((end - start)) --samples $(SAMPLES) \
+	  --jobs $(JOBS)
 
 # xschem in batch needs an existing ~/.xschem folder, and runs that
 # start together need the undo buffer in memory.
@@ -87,7 +103,7 @@ build/schematic/%.spice: xschem/%.sch
 	  -o $(CURDIR)/$(@D) -N $(@F) $< > build/schematic/$*.xschem.txt 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
-signoff: layouts netlists benches
+signoff: layouts netlists benches prelayout
 	signoff run $(SIGNOFF_CONFIG)
 
 # Every test cell has a guard ring, and its generator writes the device
@@ -113,7 +129,7 @@ checks: rings ratios
 slow_tests = tests/test_sizing.py tests/test_offset.py tests/test_trim_unit.py
 other_tests = $(filter-out $(slow_tests),$(wildcard tests/test_*.py))
 
-test: layouts netlists
+test: layouts netlists prelayout
 	$(MAKE) --no-print-directory -j2 test-slow test-other
 
 test-slow:

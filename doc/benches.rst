@@ -4,9 +4,14 @@ Benches
 The comparator's benches are xschem testbenches in ``xschem/benches/``.
 ``make benches`` netlists each to a deck in ``benches/``, which is
 committed, and signoff runs the committed deck at every locked corner with
-the comparator's netlist in place of the symbol. The decision and power
-benches are described with the schematic in ``doc/comparator.rst``. This
-manual covers the noise, tau, overdrive recovery and kickback benches.
+the comparator's netlist in place of the symbol. That netlist is the
+pre-layout netlist, which carries the extracted capacitor array in each
+trim bank (``doc/comparator.rst``). The noise, tau, recovery and kickback
+results below were taken on the schematic before the benches moved to it,
+and each names its run. The decision and power benches are described with
+the schematic in ``doc/comparator.rst``. This manual covers the noise,
+tau, overdrive recovery and kickback benches, and the offset, trim and
+calib benches with the trial harness that they share.
 
 Noise bench
 -----------
@@ -1137,3 +1142,353 @@ Bench time
 
 The five corners take 5.1 CPU minutes in the run above, whose five runs
 shared the machine with the recovery bench's.
+
+Trial harness
+-------------
+
+The offset, trim and calib benches search trip points one clock cycle at
+a time, and each search chooses its next input from the decisions before
+it. They run the trial harness ``benches/trials.spice``, netlisted from
+``xschem/benches/trials.sch``, as signoff ``command`` benches. The
+harness holds the comparator ``xdut`` with 25 fF on each output, the input
+difference ``vdifference`` about a common mode of vdd/2, the seven trim
+sources, and a clock made from the level ``vclockset`` through 1 kOhm and
+25 fF, so that its edges take about 55 ps from 10 to 90 %. ``bapart``
+gives the distance between the latch outputs xp and xn.
+
+``katrim.trials`` writes the corner's header, the comparator's netlist
+and the harness into one deck in the run folder, starts ngspice in pipe
+mode and feeds it one block of commands a cycle. A cycle sets the input,
+holds the clock low for 1 ns, raises it, and runs until the latch outputs
+are more than half the supply apart or 6 ns have passed, and then reads
+the sign of xp minus xn and lowers the clock. A trial that has not
+resolved runs again 1 uV higher, and a second one that does not resolve
+stops the bench (DR18). A new code is set while the clock is low, at the
+start of the next reset phase. Four cycles at full scale of alternating
+sign come before the first trial.
+
+All trials of a run belong to one transient, so the clock never stops and
+no trial is the first decision after the clock starts (CR30). The run keeps
+its mismatch sample throughout. A trial costs one cycle, about 1.5 to 3 ns
+of simulated time, where the decision bench's two-cycle trials from the
+operating point take 4.5 ns each.
+
+A search tries both ends of its window first and moves an end outward by
+doubling steps, up to twelve times, until the two ends decide low and
+high, and then bisects down to its resolution. A chained search may
+presume its ends, and it tries them only when its result lands on one.
+Code zero's trip point is also tried 1 mV either side, and a transfer
+that does not decide low below and high above it stops the bench.
+
+The harness decides a little differently from run to run. At ff_hot and
+code +63, repeated searches in one run, after other trials, spread by
+about 55 uV, and trials 5 to 40 uV from a settled trip point decided the
+wrong way in some cycles. The trip point itself moved by about 80 uV when
+ngspice's tolerance reltol went from 1e-3 to 1e-4 and 1e-5. These runs
+were made while the harness was set up and were not kept. The harness
+keeps ngspice's default tolerances and a largest step of 10 ps, as the
+other benches do.
+
+Offset bench
+------------
+
+The offset bench gives ``offset.vos_mv``, the trip point at trim code zero
+on the nominal sample, at every corner. It searches a window of +-16 mV to
+a resolution of 4 uV and tries the result 1 mV either side. No row of the
+specification reads it, and the calib bench gives the same figure for
+each mismatch sample.
+
+Trim bench
+----------
+
+The trim bench measures the trip point at every signed code from -63 to
++63 on the nominal sample at every corner, and gives the step, the ranges
+and the DNL of that transfer.
+
+Method
+~~~~~~
+
+Code zero is searched over +-20 mV to 2 uV and checked 1 mV either side.
+The codes from +1 to +63 are then searched in turn, and after them the
+codes from -1 to -63. Each search starts from a window of two steps
+beside the previous code's trip point, the step being the one just
+measured (0.6 mV before the first), and bisects to a 64th of that window.
+Its ends are presumed, since the trip point moves by about a step a code.
+A result that lands on an end is searched again with its ends tried, so a
+negative step is measured and not hidden.
+
+Each result is tried a 16th of the window to either side, at least
+40 uV. A first run of the bench, without this check, gave one code at
+ff_hot whose trip point lay 0.27 mV below its neighbours' line, and a
+search of that code alone, after ten cycles there, put it back on the
+line. The second of its trials had decided high a quarter of a step below
+the trip point. A result that fails the check is searched again over a
+window three times as wide with both ends tried, and the count of such
+codes is printed. A wrong decision in the last trials of a search moves
+the result by less than the check's margin, and that case is a listed
+miss in ``tests/test_trim.py``.
+
+After the transfer, the bench holds each full code for 100 cycles and
+searches its settled trip point. It then searches the trip point of the
+first, second and third cycle after the code is set from the opposite
+full code, where every plate was in the other state, with each trial run
+again from the opposite code (R2). Last, code zero is searched again to
+show how well the run repeats itself.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - figure
+     - unit
+     - meaning
+   * - step_mv
+     - mV
+     - largest step, the move of the trip point from one code to the next
+       higher one (project goal at 0.75 mV)
+   * - least_step_mv
+     - mV
+     - least step, negative where the transfer turns back (project goal
+       above zero, DR23)
+   * - mean_step_mv
+     - mV
+     - the move from -63 to +63 over 126
+   * - dnl_lsb
+     - steps
+     - largest magnitude of a step over the mean step less one (row
+       trim_dnl)
+   * - range_pos_mv, range_neg_mv
+     - mV
+     - the move from code zero to +63 and from -63 to code zero
+   * - range_pos_ratio, range_neg_ratio
+     - ratio
+     - each range over the sizing report's least range at the corner
+       (project goals at 1)
+   * - settle_mv
+     - mV
+     - largest move of a full code's trip point in its first three cycles
+       from its settled trip point (project stretch row at 0.1 mV)
+   * - repeat_mv
+     - mV
+     - move of code zero's trip point between the start and the end of
+       the run
+   * - vos_mv
+     - mV
+     - trip point at code zero
+   * - searched_again
+     - codes
+     - codes whose first search failed its check
+
+The bench writes every code's trip point and the settling searches to
+``trim_trips.txt`` in its run folder. ``make trim-figures`` runs the bench
+at every corner and gathers those files into ``doc/trim_runs.json``.
+
+Results
+~~~~~~~
+
+The figures below come from ``make trim-figures JOBS=5`` on the
+pre-layout netlist, five runs at a time on an 8-core machine that a
+Monte Carlo run shared, and are kept in ``doc/trim_runs.json``. Steps and
+ranges are in mV, the DNL in steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 10 11 11 10 10
+
+   * - corner
+     - largest step
+     - least step
+     - mean step
+     - DNL
+     - range +
+     - range -
+     - settle
+     - again
+   * - tt
+     - 0.628
+     - 0.408
+     - 0.511
+     - 0.228
+     - 32.21
+     - 32.21
+     - 0.048
+     - 0
+   * - ss_hot
+     - 0.480
+     - 0.306
+     - 0.390
+     - 0.231
+     - 24.56
+     - 24.55
+     - 0.063
+     - 1
+   * - ss_cold
+     - 0.448
+     - 0.298
+     - 0.370
+     - 0.211
+     - 23.30
+     - 23.30
+     - 0.036
+     - 2
+   * - ff_hot
+     - 0.826
+     - 0.519
+     - 0.656
+     - 0.260
+     - 41.32
+     - 41.30
+     - 0.169
+     - 0
+   * - ff_cold
+     - 0.805
+     - 0.507
+     - 0.644
+     - 0.249
+     - 40.60
+     - 40.56
+     - 0.017
+     - 0
+
+The transfer is monotonic at every corner, and the DNL stays within the
+trim_dnl row's 0.5 step and the plan's 0.25 step target except at
+ff_hot. Small codes of either sign take the largest steps and the full
+codes the least, since each selected unit adds to the drain's load and
+lowers the sensitivity. The largest step is about 1.27 times the mean at
+every corner, where the sizing report's trip runs gave 1.13 at ff_hot
+(0.742 against 0.659 mV). The largest step misses the plan's 0.75 mV target at
+ff_hot and ff_cold, which the configuration prints without a goal
+(``doc/comparator.rst``, Unit and step target). The ranges are 1.33 to
+1.46 times the sizing report's least ranges, and the same on both sides
+within 0.04 mV, since the nominal sample is symmetric.
+
+The settling figure is the first cycle after the full code is set every
+time. At ff_hot that cycle puts the trip point of +63 0.169 mV below its
+settled 41.29 mV, over the 0.1 mV target, and at the other corners the
+first cycle lies 0.017 to 0.063 mV off. The second and third cycles lie
+within 0.035 mV at every corner. A full code set from the opposite one
+changes the state of all twelve bit switches at once, and the calibration
+changes fewer of them a step. The code zero search at the end of each run
+came within 1 uV of the first, and two of the 127 searches at ss_cold,
+one at ss_hot and none at the other corners failed their check and were
+searched again.
+
+Checks of the method
+~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_trim.py`` computes the figures on synthetic transfers: a
+perfect binary one, one with unequal steps on the two signs, one with a
+code that does not move, one that turns back, and unequal steps in both
+orders where the largest step and worst DNL are picked. It runs the chain
+of searches on a model with a dip at the carry from 31 to 32 and on one
+that decides wrongly once, and fails on a garbled, doubled or missing
+line of the trips file. ``tests/test_trials.py`` runs the searches on
+models with offsets far outside their windows, and the harness itself in
+ngspice on a behavioural comparator with a known trip point and step, on
+one whose latch never resolves and on a netlist ngspice refuses.
+
+As a hand calculation, the sizing report's sensitivity at tt, 1.651 mV/fF,
+times the effective unit Cu Cu / (Cu + Cp) of the extracted array,
+0.455 fF, gives 0.750 mV against the bench's mean step of 0.511 mV, a
+ratio of 0.68. The extracted capacitors leave out the bit switch's
+junction and overlap at the plate, about 0.32 fF by the difference
+between the plate load of the sizing report's unit runs at tt (0.854 fF)
+and the extracted wiring's (0.537 fF). With it the effective unit is
+0.365 fF and the ratio 0.85, near the sizing report's 0.81 from its unit
+runs. The test holds the ratio between 0.55 and 1.1.
+
+Bench time
+~~~~~~~~~~
+
+Each corner runs about 1550 cycles: about 1080 for the transfer, 400 for
+the settling searches and the rest for code zero. In the run above, which
+shared the machine with eight Monte Carlo runs, the corners took 21 to
+32 minutes, ss_cold the longest. An earlier run that shared it with three
+runs took 19 minutes at ss_cold, which was not kept.
+
+Calib bench
+-----------
+
+The calib bench gives, for each mismatch sample, the untrimmed offset and
+``calib.cover_mv``, the trim range in the direction of the offset less
+the offset's magnitude (row trim_cover). signoff runs it on 40 samples at
+tt, ss_cold and ff_hot, and ``make mc`` on 500 at every corner. The
+successive-approximation search and the residual follow with the
+calibration routine.
+
+The offset is searched as on the offset bench. The bench then sets the
+full code of the sign that moves the trip point toward zero, -63 for a
+positive offset, and searches its trip point from a window that runs
+60 mV from the offset in that direction, to 4 uV. The range is the move
+between the two trip points, and the cover is the range less the
+offset's magnitude, so a sample whose full-code trip point has crossed
+zero is covered, by the distance past zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - figure
+     - unit
+     - meaning
+   * - vos_mv
+     - mV
+     - trip point at code zero
+   * - cover_mv
+     - mV
+     - range toward zero less the offset's magnitude (row trim_cover)
+   * - range_mv
+     - mV
+     - move of the trip point from code zero to the full code
+   * - trip_full_mv, code_full
+     - mV, code
+     - trip point at the full code and that code
+
+Results
+~~~~~~~
+
+The first 40 samples of ``make mc`` at tt, ss_cold and ff_hot are the
+samples that signoff judges trim_cover on, with the same seeds on the
+same netlist. The table gives their least cover. Sample 30 holds the
+largest offset at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 16 18 18 18
+
+   * - corner
+     - sample
+     - offset (mV)
+     - range toward zero (mV)
+     - least cover (mV)
+     - offset sigma of the 40 (mV)
+   * - tt
+     - 30
+     - -16.51
+     - 28.64
+     - 12.12
+     - 4.51
+   * - ss_cold
+     - 30
+     - -18.38
+     - 18.73
+     - 0.35
+     - 4.94
+   * - ff_hot
+     - 30
+     - -15.23
+     - 38.05
+     - 22.82
+     - 4.14
+
+Every sample is covered, and sample 30 at ss_cold by only 0.35 mV. Its
+range toward zero, 18.73 mV, is 4.6 mV less than the nominal sample's
+23.30 mV from the trim bench, because the range of a sample shrinks as its
+offset grows. ``doc/monte_carlo.md`` gives the 500 samples of each corner.
+
+A calib sample takes about 37 cycles: four of warm-up, 17 for the offset
+with its two checks and one more for each widening of its window, and 16
+for the full code.

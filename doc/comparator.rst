@@ -149,24 +149,56 @@ bank's reset input. The fingers of bits 3 to 5 take plate_pulse, and those
 of bits 0 to 2 take their own NAND from the decoder. The other fingers take
 the decoded select line.
 
+Unit and step target
+~~~~~~~~~~~~~~~~~~~~
+
+On the pre-layout netlist the trim bench puts the largest step above the
+plan's 0.75 mV target at ff_hot and ff_cold (``doc/benches.rst``, Trim
+bench). Small codes take larger steps than large ones, because each
+selected unit adds to the drain's load and lowers the sensitivity, and the
+largest step is about 1.27 times the mean step at every corner.
+
+A unit 14 % smaller was tried in this issue's work as caparray_l1p36, with
+fingers of 1.36 um. Its trim bench met the step target, with 0.744 mV at
+ff_hot, and DNL of 0.22 to 0.26 steps. On the calib bench's 40 fixed
+samples at ss_cold, however, sample 30, whose offset is -17.5 mV, kept
+only 16.8 mV of range toward zero, against 20.7 mV on the nominal sample,
+and missed trim_cover by 0.70 mV. The range of a sample shrinks as its
+offset grows, since the offset unbalances the pair whose gain the trim
+acts through. Those runs were ``signoff sim`` runs of the trim and calib
+benches with that cell, which were not kept. trim_cover is a row of the
+specification and the step a design target, so the bank keeps the
+study's unit. The project goal on the step waits on the pending list
+(row katrim:bench:trim_transfer). The residual row is judged on noiseless
+decks, where a search leaves at most about one step. The step target
+guards the noise budget of the calibration's majority vote (RV12), which
+the calibration routine has to set again for the larger step.
+
 Pre-layout netlist
 ------------------
 
 ``make prelayout`` extracts the array with ``signoff extract`` and writes
 ``build/prelayout/comparator.spice``, the schematic's netlist in which the
 array's subcircuit is the extracted one, with its coupling, plate and
-top-plate capacitance and one device a switch finger (design review DR5).
-``katrim/prelayout.py`` refuses a netlist whose array is missing, defined
-twice or whose ports differ between the two views. The schematic's own
-netlist, which signoff judges as the row's schematic item, has no plate
-capacitance, so its trim codes move nothing and its decision time is
-optimistic.
+top-plate capacitance (design review DR5). ``katrim/prelayout.py`` refuses
+a netlist whose array is missing, defined twice or whose ports differ
+between the two views.
 
-``make prelayout-figures`` runs both benches on the pre-layout netlist
-through ``signoff sim`` with ``-D comparator_netlist=...``, which only
-changes the path of the comparator's schematic. The pre-layout netlist has
-no wiring besides the array's own, where the sizing study carried 2 fF on
-each net between stages and 0.5 fF on each net inside one.
+Magic extracts one device a switch finger, 63 in each bank, and with them
+every bench took about twice as long as on the schematic (105 against
+59 s for the power bench at tt). The pre-layout netlist therefore gives
+each set of fingers whose nets, model and parameters all agree as one
+device with ``m``, as the schematic does. The power bench gave the same
+491.35 uW at tt both ways and took 58 s.
+
+Every bench runs on the pre-layout netlist, which the configuration names
+in ``comparator_netlist`` and signoff judges as each row's schematic item,
+because the schematic's own netlist has no plate capacitance, so its trim
+codes move nothing and its decision time is optimistic. ``signoff sim``
+with ``-D comparator_netlist=build/schematic/comparator.spice`` runs a
+bench on the schematic. The pre-layout netlist has no wiring besides the
+array's own, where the sizing study carried 2 fF on each net between
+stages and 0.5 fF on each net inside one.
 
 Benches
 -------
@@ -240,11 +272,14 @@ junction capacitance within 20 % (0.3 % in the last run of the test).
 Results
 -------
 
-The schematic figures come from the specification check of ``signoff
-run signoff/comparator.toml``, which judges the rows decision,
-decision_correct and power on the schematic at all five corners. The
-pre-layout figures come from ``make prelayout-figures``. Decision times
-are in ps, trip points in mV and power in uW.
+The tables below were taken before the benches moved to the pre-layout
+netlist. The schematic figures come from the specification check of
+``signoff run signoff/comparator.toml``, which then judged the rows on the
+schematic, and the pre-layout figures from ``signoff sim`` of both benches
+on the pre-layout netlist, whose array was then given one device a finger.
+The figures that signoff now judges are those of the pre-layout netlist,
+and the last ``.ci/run`` gave them again (README, Verification). Decision
+times are in ps, trip points in mV and power in uW.
 
 .. list-table:: Decision
    :header-rows: 1

@@ -35,8 +35,9 @@ Findings of the plan review
        unit_ss_cold (commit c3e7167) gave a step of 184 aF decoded against
        85 aF in series at tt. The new study's unit runs give an effective
        unit of 351 aF decoded against 206 aF in series at tt
-       (``doc/sizing.md``). The trim bench's DNL and ranges at every
-       corner are not built yet.
+       (``doc/sizing.md``). The trim bench on the pre-layout netlist gives
+       a DNL of 0.21 to 0.26 steps and ranges of 23.3 to 41.3 mV a side
+       over the five corners (``doc/benches.rst``, Trim bench).
    * - DR2
      - The 734 ps decision time of the core alone grows by about 100 ps
        of clock buffer and 40 ps per fF of bank load at ss_cold, to 960
@@ -109,8 +110,12 @@ Findings of the plan review
        ``msb_plate_stubs_lifted`` fault passes LVS and fails the ratio
        check. ``make prelayout`` places the extracted array in the
        comparator's pre-layout netlist and refuses one whose ports differ
-       from the schematic's (``tests/test_prelayout.py``). The checks on the extracted comparator and the MSB switch
-       fault are not built yet (CR15, row katrim:fault:msb_switch_open).
+       from the schematic's (``tests/test_prelayout.py``). Every bench now
+       runs on the pre-layout netlist, whose switch fingers are merged
+       into one device with m each, so the trim, offset and calib benches
+       see the plates. The checks on the extracted comparator and the
+       MSB switch fault are not built yet (CR15, row
+       katrim:fault:msb_switch_open).
    * - DR6
      - Shrinking the latch tail pfets from 2 to 0.42 um adds 112 to 157 ps
        at ss_cold, so a design at its 750 ps target still passes the
@@ -133,7 +138,9 @@ Findings of the plan review
      - The CI log's time per step, kept in the README's verification
        section at each landing. The decision and power benches' times per
        corner on the schematic and on the pre-layout netlist are in
-       ``doc/comparator.rst``.
+       ``doc/comparator.rst``. The trim bench's chained searches take
+       about 1550 cycles a corner, 20 to 32 minutes at ss_cold, and a
+       calib sample about 35 cycles (``doc/benches.rst``).
    * - DR8
      - With 5 sigma a side and no systematic offset, losing bit 5 leaves
        2.46 sigma, so 40 samples catch the opened MSB switch with only
@@ -143,8 +150,10 @@ Findings of the plan review
        trim.range_pos_mv and trim.range_neg_mv fail at every corner
        under the cut. trim_cover stays and is listed as a miss where the
        seeds do not catch it.
-     - The MSB fault entries against lvs, the range goals and trim_cover
-       (not built yet).
+     - The range goals hold the trim bench's ranges at 1.33 to 1.46 times
+       the sizing report's least ranges. The MSB fault entries against
+       lvs, the range goals and trim_cover are not built yet (row
+       katrim:fault:msb_switch_open).
    * - DR9
      - A search that keeps the last code before the flip and a sweep that
        keeps the smallest residual disagree by one code in about half the
@@ -213,8 +222,10 @@ each stays on ``signoff/pending`` until it is built with its covering test.
        are judged at every corner. ``make mc`` runs 500 samples at every
        corner with the same benches.
      - The trim_cover and residual rows at the three corners, the sizing
-       study (``doc/sizing.md``), the trim bench's goals and ``make mc``
-       (rows katrim:bench:trim_transfer and katrim:bench:monte_carlo).
+       study (``doc/sizing.md``), the trim bench's goals on both ranges at
+       every corner and ``make mc`` (``doc/monte_carlo.md``). The step
+       misses the 0.75 mV target at ff_hot and ff_cold on the pre-layout
+       netlist, and its goal waits (row katrim:bench:trim_transfer).
    * - R2
      - An unselected plate floats. At ff_hot each fall of dp drives it
        below ground, the off switch conducts, and the plate climbs over
@@ -235,8 +246,12 @@ each stays on ``signoff/pending`` until it is built with its covering test.
        The plate reset is part of its design, and its pulse runs
        pulse_CORNER show the plates of bits 0 and 5 repeating from cycle
        to cycle, with the largest move over two cycles 0.62 mV at ss_cold
-       (doc/sizing.md). The trim bench and the calibration routine cover
-       the row as well (rows katrim:bench:trim_transfer and
+       (doc/sizing.md). The trim bench compares each full code's trip
+       point after 100 cycles there with the first three cycles after the
+       code is set from the opposite full code. The first cycle lies
+       0.017 to 0.169 mV off, over the 0.1 mV target at ff_hot only, and
+       the second and third within 0.035 mV (``doc/benches.rst``, Trim
+       bench). The calibration routine covers the row as well (row
        katrim:step:calibration).
    * - R3
      - The trim bank cannot carry the planned dither. A 2:1 dither at 200
@@ -330,9 +345,9 @@ yet, and each stays on ``signoff/pending`` until it is.
        started by the clock's falling edge, and its pulse runs
        pulse_CORNER show the plates of bits 0 and 5 repeating from cycle
        to cycle. Its unit runs unit_CORNER give the four states and still
-       no reset state. The trim bench's DNL at every corner with the
-       trim_dnl row (rows katrim:bench:trim_transfer and
-       katrim:stretch:trim_dnl) is not built yet.
+       no reset state. The trim bench's DNL at every corner is 0.21 to
+       0.26 steps, within the trim_dnl row, and its steps at the carries
+       stay positive (``doc/benches.rst``, Trim bench).
    * - DR13
      - Through a 1/2 um inverter into 25 fF, a minimum NAND loop at
        ss_cold reaches its outputs in 243 and 343 ps instead of 106 and
@@ -484,8 +499,8 @@ gives the new study's figure beside the first where the new study has one.
        mean step at 0.798 to 0.869 of the prediction. The smallest range,
        19.2 mV at ss_cold, has 2 % in hand over the coverage target
        (CR25).
-     - The trim bench's DNL at every corner (rows
-       katrim:bench:trim_transfer and katrim:stretch:trim_dnl).
+     - The trim bench's DNL at every corner, 0.21 to 0.26 steps, and the
+       trim_dnl row (``doc/benches.rst``, Trim bench).
    * - CR5
      - 4kT gamma/(A C) with the transient A of a regenerating preamp
        understates the noise, and trnoise at the input gates alone misses
@@ -541,8 +556,8 @@ gives the new study's figure beside the first where the new study has one.
        and at least one, and its pulse runs put the bit-5 gate's fall 155
        to 608 ps before the rising edge (DR23). Its first step at ss_cold
        is 0.353 mV.
-     - The trim bench's DNL (rows katrim:bench:trim_transfer and
-       katrim:stretch:trim_dnl).
+     - The trim bench's DNL at every corner, 0.21 to 0.26 steps, and the
+       trim_dnl row (``doc/benches.rst``, Trim bench).
    * - CR9
      - The Monte Carlo covers the input pair only. A 10 mV shift on one
        stacked gate moved the trip point about 0.9 mV at tt, which would
@@ -558,8 +573,8 @@ gives the new study's figure beside the first where the new study has one.
        comparators give 4.11 and 4.2 mV, and the coverage target takes the
        larger (DR20, CR25). The Monte Carlo bench draws mismatch in the
        whole comparator.
-     - trim_cover at tt, ss_cold and ff_hot (rows
-       comparator:spec:trim_cover and katrim:bench:monte_carlo).
+     - trim_cover at tt, ss_cold and ff_hot on 40 samples, and ``make mc``
+       on 500 at every corner (``doc/monte_carlo.md``).
    * - CR10
      - The latch-tail fault leans on a goal at 750 ps, which the design does
        not meet.
@@ -622,9 +637,8 @@ columns come from ``make checks`` on the folded array.
        for the study's 0.77 fF unit, whose plates carry 0.76 to 0.84 fF a
        unit. Its decision bench puts the trip points at full code at
        +23.91 and -23.92 mV at ss_cold, against the study's coverage need
-       of 19.2 mV (``doc/comparator.rst``). trim_cover and the trim bench
-       are not built yet (rows comparator:spec:trim_cover and
-       katrim:bench:trim_transfer).
+       of 19.2 mV (``doc/comparator.rst``). The trim bench puts the ranges
+       at 23.30 mV a side at ss_cold (``doc/benches.rst``).
    * - CR13
      - Magic extracts each switch finger as its own device, 63 a bank and
        126 a comparator, where the plan's time budget counted one device a
@@ -637,9 +651,10 @@ columns come from ``make checks`` on the folded array.
        decision counts are fixed, as DR7 asks.
      - The decision and power benches are timed on the schematic and on
        the pre-layout netlist, which holds the extracted array's 126
-       switch devices (``doc/comparator.rst``). The extracted comparator is
-       not timed yet (rows katrim:block:comparator_layout and
-       katrim:bench:trim_transfer).
+       switch devices (``doc/comparator.rst``). The pre-layout netlist now
+       merges each bank's fingers into one device a gate, which halves the
+       benches' time and leaves the power figure unchanged. The extracted
+       comparator is not timed yet (row katrim:block:comparator_layout).
    * - CR14
      - The array in one row, 75 um long, carried 4.77 fF from the top plate
        to vss, mostly from the open edge of its spine, against 2 fF of
@@ -688,7 +703,9 @@ columns come from ``make checks`` on the folded array.
        routing. The upper row's order is the one least moved by a linear
        gradient, and the residual row keeps margin at a step of about
        0.2 mV.
-     - The trim bench's DNL at every corner (row katrim:bench:trim_transfer).
+     - The trim bench's DNL at every corner, 0.21 to 0.26 steps on the
+       pre-layout netlist, whose array is drawn without the common
+       centroid (``doc/benches.rst``).
    * - CR18
      - The plate reset finger was not drawn, so the figures were
        provisional. Its charge lands on the smallest plates hardest, and on
@@ -699,8 +716,9 @@ columns come from ``make checks`` on the folded array.
        The timing of its gate belongs to the comparator.
      - ``make checks``. The comparator's schematic gates the reset
        fingers from the plate-reset pulse inside the reset phase
-       (``doc/comparator.rst``). The plate drift and trim benches on the
-       comparator are not built yet (row katrim:bench:trim_transfer).
+       (``doc/comparator.rst``). The trim bench's settling searches put
+       the first cycle after a full code is set 0.017 to 0.169 mV from the
+       settled trip point, most at ff_hot (``doc/benches.rst``).
    * - CR19
      - The ring side under the drains has no metal1, so the sources return
        through local interconnect along the row. Extraction without
@@ -771,8 +789,10 @@ last columns come from its committed runs.
        from it. The decision bench bisects in its control block in the
        same way, and ``tests/test_benches.py`` runs it on behavioural
        comparators that resolve, never resolve, do not switch or are not
-       monotonic. The offset and trim benches are not built yet (rows
-       katrim:bench:offset and katrim:bench:trim_transfer).
+       monotonic. The offset, trim and calib benches read each trial only
+       once the latch outputs are half the supply apart, and run a trial
+       that has not resolved again 1 uV higher and then stop
+       (``tests/test_trials.py``).
    * - DR19
      - The decision time was taken from fixed outputs, right only while
        the falling output switches first. A NOR latch read 1303 ps against
@@ -802,8 +822,8 @@ last columns come from its committed runs.
        same run without the stacked pair's mismatch gives a smaller sigma,
        a hand value of the combination in both signs). The direct runs
        agree with the two-pair runs within 6 %, inside their 11 % of
-       statistical error. The Monte Carlo benches are not built yet (row
-       katrim:bench:monte_carlo).
+       statistical error. The calib bench draws mismatch in the whole
+       comparator (``doc/monte_carlo.md``).
    * - DR21
      - The first sizing left 0.097 mV between the trip points after
        full-scale decisions of either sign at ss_hot, and stronger clock
@@ -843,8 +863,9 @@ last columns come from its committed runs.
        16 at ss_cold.
      - The pulse runs, and the trip runs at ss_cold and ff_hot, where the
        steps from 7 to 8, 15 to 16, 31 to 32, 47 to 48 and 55 to 56 of
-       both signs are positive. The trim bench's goal on them is not built
-       yet (row katrim:bench:trim_transfer).
+       both signs are positive. The trim bench measures all 126 steps at
+       every corner, and the project goal on the least step holds it above
+       zero. The least step is 0.298 mV at ss_cold.
    * - DR24
      - The fastest combination drew about 470 uW at ff_hot, and the
        coverage target leaves 10 to 35 uW for the tail gate, resets,
@@ -961,8 +982,8 @@ sizes it assumed.
      - The trip runs at ss_cold and ff_hot now include the carries from
        7 to 8, 47 to 48 and 55 to 56 of both signs. The trim bench runs
        all 126 steps.
-     - The carry table of ``doc/sizing.md`` and row
-       katrim:bench:trim_transfer.
+     - The carry table of ``doc/sizing.md`` and the trim bench, whose
+       least step over all 126 is 0.298 mV at ss_cold (``doc/benches.rst``).
    * - CR25
      - The coverage margin used the two-pair sigma only. The direct runs'
        4.2 mV makes the target 18.9 mV against a 19.2 mV range, inside the
@@ -973,8 +994,12 @@ sizes it assumed.
        unit rose to 0.77 fF under the plan's 0.75 mV step target, which
        the residual budget allows with a majority of 53 (RV12), and the
        least range is now 21.3 mV against a 19.2 mV target.
-     - The trim section of ``doc/sizing.md`` and rows
-       comparator:spec:trim_cover and katrim:bench:monte_carlo.
+     - The trim section of ``doc/sizing.md``, trim_cover on 40 samples at
+       three corners and ``make mc`` (``doc/monte_carlo.md``). The
+       pre-layout netlist's least range is 23.3 mV at ss_cold. A 14 %
+       smaller unit, tried to meet the step target, missed trim_cover on
+       one of the 40 samples (``doc/comparator.rst``, Unit and step
+       target).
    * - CR26
      - The reviewer's core gave a referral of -0.38 for 6/0.15 um and
        -0.58 for 2/0.15 um, and a hand estimate of about 0.4, so the
@@ -1020,7 +1045,10 @@ sizes it assumed.
      - medium
      - The probe's bisection, which the benches are to take, runs two
        cycles a trial. The bench rows and the datasheet row now say so.
-     - Rows katrim:bench:offset, katrim:bench:trim_transfer,
+       The offset, trim and calib benches run all their trials in one
+       transient in the trial harness instead, so the clock never stops
+       and no trial is the first decision after it starts.
+     - The trial harness (``doc/benches.rst``) and rows
        katrim:step:calibration and katrim:view:datasheet.
    * - CR31
      - No failure found in the output stage. Each latch output now drives
@@ -1085,7 +1113,8 @@ committed runs of ``make sizing``.
        left a selected bit 1 or 2 with its reset finger off, and bits 0
        to 2 keep their NANDs for it.
      - Carry and memory tables and the long-line runs of
-       ``doc/sizing.md``, and row katrim:bench:trim_transfer.
+       ``doc/sizing.md``, and the trim bench's 126 steps at every corner
+       (``doc/benches.rst``).
    * - RV14
      - The ss_cold decision has about 2 % in hand before extraction. The
        worst code must be quoted, and the 0.5 fF on nets inside a stage
@@ -1127,8 +1156,9 @@ committed runs of ``make sizing``.
        the layout. A plate that is reset in every reset phase has no
        slow drift to settle, which is why the pulsed form was kept over
        the pfet bank with floating plates (DR28).
-     - Plate reset table of ``doc/sizing.md`` and rows
-       katrim:bench:trim_transfer and katrim:block:comparator_layout.
+     - Plate reset table of ``doc/sizing.md``, the trim bench's settling
+       searches after 100 cycles at each full code (``doc/benches.rst``)
+       and row katrim:block:comparator_layout.
    * - RV17
      - The metastability stretch row misses by about six orders at
        ss_cold.
@@ -1198,9 +1228,8 @@ each finding.
        own switch fingers in every reset phase.
      - The pulse runs of ``doc/sizing.md`` (Plate reset), whose plate
        levels move by at most 1.4 mV over two cycles at ss_cold and
-       0.025 mV at ff_hot. The trim bench's ranges and carry steps at
-       ss_cold and ff_hot are not built yet (row
-       katrim:bench:trim_transfer).
+       0.025 mV at ff_hot. The trim bench's ranges and all 126 steps at
+       every corner (``doc/benches.rst``).
    * - DR29
      - With plates that settle by leakage, every bench would need a
        warm-up after each code change. 64 cycles cost about 30 times the

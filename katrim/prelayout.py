@@ -39,6 +39,30 @@ def subcircuit(lines, name):
     raise NetlistError(f"subcircuit {name} has no .ends")
 
 
+def merged(body):
+    """Device lines with each set of identical parallel fingers given as one device with m.
+
+    Magic extracts one device a switch finger, and the 63 fingers of a bank nearly doubled the time of every bench.
+    Only fingers whose nets, model and every parameter agree are merged, which simulates the same."""
+    groups = {}
+    kept = []
+    for line in body:
+        fields = line.split()
+        if not fields or fields[0][0] not in "Xx" or any(field.lower().startswith(("m=", "mult=")) for field in fields):
+            kept.append(line)
+            continue
+        key = (tuple(fields[1:6]), tuple(sorted(fields[6:])))
+        if key in groups:
+            groups[key][1] += 1
+        else:
+            groups[key] = [len(kept), 1]
+            kept.append(line)
+    for index, count in groups.values():
+        if count > 1:
+            kept[index] = f"{kept[index]} m={count}"
+    return kept
+
+
 def replace(schematic, extracted, name):
     """The schematic netlist with the definition of name taken from the extracted netlist."""
     lines = joined(schematic)
@@ -47,7 +71,7 @@ def replace(schematic, extracted, name):
     drawn_start, drawn_end, drawn_ports = subcircuit(drawn, name)
     if ports != drawn_ports:
         raise NetlistError(f"{name} has ports {' '.join(ports)} in the schematic but {' '.join(drawn_ports)} extracted")
-    body = drawn[drawn_start:drawn_end] + [".ends"]
+    body = [drawn[drawn_start]] + merged(drawn[drawn_start + 1:drawn_end]) + [".ends"]
     return "\n".join(lines[:start] + body + lines[end + 1:]) + "\n"
 
 

@@ -2,7 +2,7 @@
 
 Katrim is a trimmable clocked comparator for the front end of a dithered, oversampled 1-bit ADC, and the Python library of analog layout primitives that the comparator is built from. It is drawn on SKY130 with only the nfet_01v8 and pfet_01v8 devices and runs from a 1.8 V supply. Every transistor is placed by one of the project's own generators, which call Magic's sky130 device generators and draw their own wiring. No kit cell or macro is copied.
 
-The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`, `doc/sizing.md`) settled the revised topology and its sizes. The comparator's schematic is drawn from them in xschem, stage by stage, and the decision and power benches run on it at every corner (`doc/comparator.rst`). On the schematic the decision rows are met. Power is more than its limit at every corner. The lock marks the power row out of reach in this topology, because the switched capacitance that the decision time and the trim coverage need draws more than the 300 uW limit at ff_hot on the input drains, clock nets and outputs alone. The three attempts behind that mark are recorded in the lock and in `doc/sizing.md` (Attempts at the power row), and the row stays on the pending list, printed as unmet with its best figure. The pre-layout netlist, which adds the extracted capacitor array, meets the decision limit at ss_cold with 4 % in hand before any other wiring. The noise bench fits the comparator's decision probability near its trip point with trnoise sources sized from a noise analysis of the preamp (`doc/benches.rst`). On the schematic, in the run of `make noise-figures`, the noise is within its limit at four corners and at it at ff_hot, and the fit comes out a third above the noise analysis's prediction at tt. Each run is a fresh draw, and CI's draws have fallen above the limit at ss_hot and ff_hot. The tau bench measures the regeneration time constant from the decision time against overdrive and from small-signal runs of the latch held at its metastable point, and from the first it gives the probability of a metastable decision. On the schematic the two agree within proof_tau's bounds at tt, and the metastability stretch row is met at the fast corners and missed at tt, ss_hot and ss_cold. The overdrive recovery bench finds at most 1.5 uV of memory after a full-scale decision, and the kickback bench finds 37 to 67 mV of disturbance at the inputs behind 1 kOhm, far above the 5 mV of its stretch row. The layout and the other benches are still open and are listed in `signoff/pending`.
+The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`, `doc/sizing.md`) settled the revised topology and its sizes. The comparator's schematic is drawn from them in xschem, stage by stage, and the decision and power benches run on it at every corner (`doc/comparator.rst`). On the schematic the decision rows are met. Power is more than its limit at every corner. The lock marks the power row out of reach in this topology, because the switched capacitance that the decision time and the trim coverage need draws more than the 300 uW limit at ff_hot on the input drains, clock nets and outputs alone. The three attempts behind that mark are recorded in the lock and in `doc/sizing.md` (Attempts at the power row), and the row stays on the pending list, printed as unmet with its best figure. The pre-layout netlist, which adds the extracted capacitor array, meets the decision limit at ss_cold with 4 % in hand before any other wiring. The noise bench fits the comparator's decision probability near its trip point with trnoise sources sized from a noise analysis of the preamp (`doc/benches.rst`). On the schematic, in the run of `make noise-figures`, the noise is within its limit at four corners and at it at ff_hot, and the fit comes out a third above the noise analysis's prediction at tt. Each run is a fresh draw, and CI's draws have fallen above the limit at ss_hot and ff_hot. The tau bench measures the regeneration time constant from the decision time against overdrive and from small-signal runs of the latch held at its metastable point, and from the first it gives the probability of a metastable decision. On the schematic the two agree within proof_tau's bounds at tt, and the metastability stretch row is met at the fast corners and missed at tt, ss_hot and ss_cold. The overdrive recovery bench finds at most 1.5 uV of memory after a full-scale decision, and the kickback bench finds 37 to 67 mV of disturbance at the inputs behind 1 kOhm, far above the 5 mV of its stretch row. Those figures were taken on the schematic. Every bench now runs on the pre-layout netlist, because the schematic alone has no trim capacitance. The offset, trim and calib benches search trip points one clock cycle at a time in a trial harness driven from Python (`doc/benches.rst`). The trim transfer is monotonic at every corner with a DNL of 0.21 to 0.26 steps, and its ranges meet the sizing report's targets, but its largest step, 0.826 mV at ff_hot, misses the 0.75 mV step target, and a smaller unit that met it left one of trim_cover's 40 samples uncovered (`doc/comparator.rst`). The calib bench judges trim_cover on 40 samples at three corners, and `make mc` runs it on 500 samples at every corner (`doc/monte_carlo.md`). The layout and the other benches are still open and are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -15,11 +15,15 @@ On a fresh machine two commands do all the set-up.
 
 `make` also runs `make checks`: the guard-ring rule on every test cell, and the capacitor ratio and bank DNL checks on the extracted capacitor arrays, which LVS cannot judge because it does not see metal fingers. Each ends with a PASS or FAIL line per cell and fails the make on a FAIL.
 
-`make prelayout` writes the comparator's pre-layout netlist, the schematic with the extracted capacitor array in each trim bank, and `make prelayout-figures JOBS=N` runs the decision and power benches on it at every corner with `signoff sim`.
+`make prelayout` writes the comparator's pre-layout netlist, the schematic with the extracted capacitor array in each trim bank. Every bench runs on it, since the schematic alone has no trim capacitance.
 
-`make noise-figures JOBS=5` runs the noise bench at every corner and the power bench at tt on the schematic with `signoff sim`, and writes their figures to `doc/noise_runs.json`, which the benches manual quotes and which is committed. It takes about 35 minutes, most of it the typical corner's 1002 noisy decisions.
+`make noise-figures JOBS=5` runs the noise bench at every corner and the power bench at tt with `signoff sim`, and writes their figures to `doc/noise_runs.json`, which the benches manual quotes and which is committed. It takes about 35 minutes, most of it the typical corner's 1002 noisy decisions.
 
-`make tau-figures JOBS=3` runs the tau bench at every corner on the schematic with `signoff sim`, writes its figures and sweeps to `doc/tau_runs.json` and draws the sweeps into `doc/tau_curves.svg`. Both are committed and quoted in the benches manual. It takes about 6 minutes.
+`make tau-figures JOBS=3` runs the tau bench at every corner with `signoff sim`, writes its figures and sweeps to `doc/tau_runs.json` and draws the sweeps into `doc/tau_curves.svg`. Both are committed and quoted in the benches manual. It takes about 6 minutes.
+
+`make trim-figures JOBS=5` runs the trim bench at every corner and writes each corner's transfer and figures to `doc/trim_runs.json`, which the benches manual quotes.
+
+`make mc JOBS=8` runs the calib bench on 500 mismatch samples at every corner (`SAMPLES=N` for another count) and writes `doc/mc_runs.json`, the report `doc/monte_carlo.md` and its histograms `doc/mc_histograms.svg`, with the time the runs took. It is not part of CI. `python3 -m katrim.mc --report` writes the report and the drawing again from the committed figures.
 
 `make sizing` reruns the sizing study. It is not part of `make`, because it takes about 16 minutes on eight cores (`make sizing JOBS=8`) and rewrites the committed `doc/sizing.md`, `doc/sizing_runs.json` and `katrim/sizing_result.toml`. `python -m katrim.sizing --report-only` writes the report and the result again from the committed figures. Its tests run with `make test`.
 
@@ -45,7 +49,7 @@ On a fresh machine two commands do all the set-up.
 |---|---|
 | katrim/ | the Python package: primitives, the list of test cells, the build driver, checks, the sizing study and its probe decks, the pre-layout netlist and the benches' post steps |
 | xschem/ | schematics of the test cells, the comparator's stages and symbols in comparator/, and the testbenches in benches/ |
-| benches/ | the decision, power, noise, tau, overdrive recovery and kickback decks, netlisted by xschem and committed |
+| benches/ | the decision, power, noise, tau, overdrive recovery and kickback decks and the trial harness of the offset, trim and calib benches, netlisted by xschem and committed |
 | signoff/ | comparator.toml, the copied limits and the pending list |
 | studies/ | probe decks and scripts behind design-review findings |
 | tests/ | pytest tests, with cases/ written here, fixtures/ taken from elsewhere and faults/ |
