@@ -265,6 +265,8 @@ def conclusions(figures):
     if not short:
         sentences.append(f"The least range meets the need at every corner, with the smallest margin, "
                          f"{margin:.2f} mV, at {tightest}.")
+    elif len(short) == 1:
+        sentences.append(f"The least range falls short of the need at {tightest}, by {-margin:.2f} mV.")
     else:
         sentences.append(f"The least range falls short of the need at {listed(short)}, by as much as "
                          f"{-margin:.2f} mV at {tightest}.")

@@ -198,7 +198,7 @@ def test_a_cover_below_zero_by_less_than_the_rounding_stays_below_zero(tmp_path)
 
 @pytest.mark.parametrize("past, verdict", [
     (0.001, "meets the need at every corner, with the smallest margin, 0.00 mV"),
-    (-0.001, "falls short of the need at ss_cold, by as much as 0.00 mV"),
+    (-0.001, "falls short of the need at ss_cold, by 0.00 mV"),
 ])
 def test_the_least_range_just_past_the_need_either_way(past, verdict):
     runs = {corner: runs_of([1.0, -2.0, 4.0], ranges=[100.0] * 3) for corner in CORNERS}
@@ -377,3 +377,11 @@ def test_no_mode_fails(capsys):
     assert mc.main([]) == 1
     assert "one of the arguments --collect --report is required" in capsys.readouterr().err
 
+
+
+def test_the_committed_report_and_drawing_are_what_the_committed_figures_give(tmp_path):
+    for name in (mc.RUNS, mc.REPORT, mc.DRAWING):
+        (tmp_path / name).write_text((mc.DOC / name).read_text())
+    assert mc.main(["--report", "--doc", str(tmp_path)]) == 0
+    for name in (mc.REPORT, mc.DRAWING):
+        assert (tmp_path / name).read_text() == (mc.DOC / name).read_text(), name

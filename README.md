@@ -69,6 +69,8 @@ The times below were taken on an 8-core machine, with the build limited to two w
 | whole `.ci/run`, package installs included, building on all eight cores as CI does | 1727 s |
 | `make noise-figures JOBS=5`, not part of CI | about 34 min |
 | `make tau-figures JOBS=5`, not part of CI | about 2 min |
+| `make trim-figures JOBS=5`, not part of CI, beside eight other runs | 32 min |
+| `make mc JOBS=8`, not part of CI, 2500 samples, its first hour beside other runs | 122 min |
 | `make sizing JOBS=8`, not part of CI | 938 s |
 
 The build, `make checks` and `make prelayout` rows are from the landing of issue 5, since those steps did not change. `make test` was timed on commit c48e730 on its own, and in the `.ci/run` on afc434d its two groups took 111 s and 178 s side by side. The `signoff run` figure is the sum of its checks' times, and the `.ci/run` figure the whole run, in the `.ci/run` on afc434d.
@@ -83,7 +85,9 @@ The build, `make checks` and `make prelayout` rows are from the landing of issue
 | tau | 69 s | 65 s | 81 s | 64 s | 84 s | 6.1 min | `make tau-figures JOBS=5` |
 | overdrive recovery | 32 s | 57 s | 91 s | 44 s | 38 s | 4.4 min | `signoff sim` of recovery and kickback, `-j 5` |
 | kickback | 55 s | 58 s | 64 s | 58 s | 71 s | 5.1 min | the same run |
+| trim | 23.8 min | 26.2 min | 31.9 min | 20.7 min | 21.8 min | 124 min | `make trim-figures JOBS=5`, beside eight Monte Carlo runs |
+| calib, one sample | 29.4 s | 25.0 s | 25.5 s | 18.4 s | 17.2 s | | medians of `make mc JOBS=8` |
 
-The benches take about 104 CPU minutes in all. The plan's budget gives 20 to the decision, power, tau, recovery and kickback benches together, which take about 30, and 20 to the noise bench, which takes 73. On this machine the noise bench's run at tt, 33 minutes alone, sets the time of the specification check, and the other runs finish beside it. On the plan's 2-core machine the benches would take about 52 minutes, which with the build, the tests and the layout checks would not fit the hour.
+Before this issue, the benches took about 104 CPU minutes in all. The plan's budget gives 20 to the decision, power, tau, recovery and kickback benches together, which take about 30, and 20 to the noise bench, which takes 73. On this machine the noise bench's run at tt, 33 minutes alone, sets the time of the specification check, and the other runs finish beside it. On the plan's 2-core machine the benches would take about 52 minutes, which with the build, the tests and the layout checks would not fit the hour. The trim bench adds about 1550 cycles a corner, some 20 minutes at ss_cold when it has a core to itself, and the calib bench's 120 samples at about 20 s each add some 40 CPU minutes, and as many again for the half-width input fault, which runs trim_cover's samples on its own copy. The trim bench's times in the table were taken with the machine shared by thirteen runs on eight cores. The calib medians at tt include a stretch when other runs shared the machine. The offset bench takes about 20 cycles a corner.
 
 The last `signoff run`, in the `.ci/run` on afc434d, ended in `SIGNOFF OPEN`. The lock check passed, the six committed bench decks equal the ones netlisted from their testbenches, DRC, LVS and extraction passed on all seventeen cells, the goal on the memory after full scale passed with 1.49 uV at worst, and both faults were caught (a guard ring left open on one side by the guard-ring rule, and the MSB plate fingers lifted off their switch by the capacitor ratio check, while LVS still matched). On the comparator's schematic the decision and decision_correct rows are met at all five corners and the power row is missed at all five. proof_tau is met at tt with 0.774. The stretch rows are printed: kickback missed at all five corners, 66.6 mV at ff_cold, and metastability missed at tt, ss_hot and ss_cold, 2.5e-3 there. In that run's trnoise draw the noise row was missed at ss_hot and ff_hot, 555.2 and 577.3 uV, and met at the other three, and proof_noise came out 1.25 at tt. The draws at the corners of 240 decisions scatter more than the fit's stated error, since the run of `make noise-figures` gave 341 and 503 uV there. Both rows stay open on the pending list, for the layout and because a draw can fall on either side of their bounds. The rows that wait for the layout or for other benches are open there too.
