@@ -187,3 +187,20 @@ def test_the_committed_harness_holds_the_comparator_and_its_loads():
         assert line in deck.splitlines()
     assert not any(line.lower().startswith((".lib", ".include", ".subckt", "tran", ".tran")) for line in
                    deck.splitlines())
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_confirm_outvotes_one_wrong_decision_on_either_side(side):
+    model = Transfer(offset=1e-3)
+    trip = trials.trip_point(model, -16e-3, 16e-3, 4e-6)
+    calls = {"count": 0}
+
+    def once_wrong(difference, code=0):
+        sense = model(difference, code)
+        if (difference - trip) * side > 0.5e-3 and calls["count"] == 0:
+            calls["count"] += 1
+            return -sense
+        return sense
+
+    trials.confirm(once_wrong, trip)
+    assert calls["count"] == 1
