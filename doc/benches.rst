@@ -1178,7 +1178,13 @@ doubling steps, up to twelve times, until the two ends decide low and
 high, and then bisects down to its resolution. A chained search may
 presume its ends, and it tries them only when its result lands on one.
 Code zero's trip point is also tried 1 mV either side, and a transfer
-that does not decide low below and high above it stops the bench.
+that does not decide low below and high above it stops the bench. A check
+that decides the wrong way is tried twice more and the majority counts.
+In the ``.ci/run`` on c740122, one check under the half-width input fault,
+at ff_hot, decided high 1 mV below a trip point that trials 0.5 and 2 mV
+below had put low, and the bench stopped on that sample, so the fault
+was not caught. Run again with the majority, the sample gave a cover of
+-51.8 mV.
 
 The harness decides a little differently from run to run. At ff_hot and
 code +63, repeated searches in one run, after other trials, spread by
