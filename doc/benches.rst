@@ -371,13 +371,15 @@ the stacked pair takes over is the likely fix to the method.
 Departures and limits
 ~~~~~~~~~~~~~~~~~~~~~
 
-The trnoise sources sit at the comparator's inputs only. The stacked
-pair's own noise reaches them through the static density, which holds
-every preamp device's noise referred to the input at mid-integration,
-and makes up 6 to 9 % of it. Sources on the stacked pair itself would be
-ideal elements inside the block. The latch's noise is not in the
-density, and the trnoise sources are white, so flicker noise below the
-corners above is not in the transients.
+The trnoise sources sit at the comparator's inputs only. The static
+density holds each preamp device's noise at the mid-integration bias
+only, where the stacked pair makes up 6 to 9 % of it. The noise that the
+resets and equalizers leave on the input drains and on dp and dn as they
+open, and the stacked pair's and the latch's noise while they
+regenerate, are not in it, so vn_uv is a lower bound on the comparator's
+input-referred noise. Sources on the stacked pair itself would be ideal
+elements inside the block. The trnoise sources are white, so flicker
+noise below the corners above is not in the transients.
 
 The static circuit is the schematic's ``preamp`` subcircuit. The
 extracted comparator will need that cell kept in its netlist, or another

@@ -207,8 +207,9 @@ The benches are xschem testbenches in ``xschem/benches/``. ``make
 benches`` netlists them into ``build/benches/`` and keeps the top level
 only, since signoff supplies the comparator. The committed decks in
 ``benches/`` must equal those, which signoff's rebuilt check holds. Each
-deck feeds the comparator from ``{vdd}``, loads each output with 25 fF
-and prints its figures as ``name = value``.
+deck feeds the comparator from ``{vdd}``, loads each output with 25 fF,
+drives its inputs from ideal voltage sources (the kickback bench adds
+1 kOhm in series) and prints its figures as ``name = value``.
 
 The decision bench runs three codes, zero and full scale of each sign.
 At each code it bisects the trip point and then runs four orders. A
@@ -388,11 +389,15 @@ pending list and is printed as unmet with its best figure.
 
 On the pre-layout netlist the ss_cold decision takes 960.7 ps at code
 +63, 959.4 ps at -63 and 912.1 ps at code zero, 4 % inside the 1000 ps
-limit. That netlist carries no wiring but the array's own, where the
-sizing study's probe carried 2 fF on each net between stages and took
-985 ps at full code, so the row on the extracted comparator is at risk.
-The trim range at full code is 23.9 mV at ss_cold, against the study's
-coverage need of 19.2 mV, and the mean step at ff_hot is 0.664 mV.
+limit. These figures hold for inputs driven from ideal sources. Behind
+1 kOhm on each input, the kickback through the input pair slows the
+ss_cold decision past half a period at code zero, and at full code the
+1 mV decisions are not made by the time the clock falls. That netlist
+carries no wiring but the array's own, where the sizing study's probe
+carried 2 fF on each net between stages and took 985 ps at full code, so
+the row on the extracted comparator is at risk. The trim range at full
+code is 23.9 mV at ss_cold, against the study's coverage need of
+19.2 mV, and the mean step at ff_hot is 0.664 mV.
 
 Input pair fingers
 ------------------

@@ -516,11 +516,13 @@ gives the new study's figure beside the first where the new study has one.
        all, and prints no transient figure (CR27).
      - The noise bench places trnoise at the inputs with the whole
        preamp's input-referred density from a noise analysis at
-       mid-integration, which holds the stacked pair's noise (6 to 9 % of
-       it at the five corners in ``studies/noise_window``). Sources on the
-       stacked pair itself would put ideal elements inside the block. The
-       fitted noise exceeds the density's prediction by 7 to 39 %
-       (``doc/benches.rst``), which bears out the first half of the
+       mid-integration, which holds the stacked pair's noise at that bias
+       (6 to 9 % of it at the five corners in ``studies/noise_window``) but
+       not while it regenerates, so the second half of the finding is only
+       partly covered (``doc/benches.rst``, Departures and limits). Sources
+       on the stacked pair itself would put ideal elements inside the
+       block. The fitted noise exceeds the density's prediction by 7 to
+       39 % (``doc/benches.rst``), which bears out the first half of the
        finding.
    * - CR6
      - p_err is about 5e-3 at ss_cold and about 8e-6 at tt, so the target

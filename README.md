@@ -2,7 +2,7 @@
 
 Katrim is a trimmable clocked comparator for the front end of a dithered, oversampled 1-bit ADC, and the Python library of analog layout primitives that the comparator is built from. It is drawn on SKY130 with only the nfet_01v8 and pfet_01v8 devices and runs from a 1.8 V supply. Every transistor is placed by one of the project's own generators, which call Magic's sky130 device generators and draw their own wiring. No kit cell or macro is copied.
 
-The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`, `doc/sizing.md`) settled the revised topology and its sizes. The comparator's schematic is drawn from them in xschem, stage by stage, and the decision and power benches run on it at every corner (`doc/comparator.rst`). On the schematic the decision rows are met. Power is more than its limit at every corner. The lock marks the power row out of reach in this topology, because the switched capacitance that the decision time and the trim coverage need draws more than the 300 uW limit at ff_hot on the input drains, clock nets and outputs alone. The three attempts behind that mark are recorded in the lock and in `doc/sizing.md` (Attempts at the power row), and the row stays on the pending list, printed as unmet with its best figure. The pre-layout netlist, which adds the extracted capacitor array, meets the decision limit at ss_cold with 4 % in hand before any other wiring. The noise bench fits the comparator's decision probability near its trip point with trnoise sources sized from a noise analysis of the preamp (`doc/benches.rst`). On the schematic, in the run of `make noise-figures`, the noise is within its limit at four corners and at it at ff_hot, and the fit comes out a third above the noise analysis's prediction at tt. Each run is a fresh draw, and CI's draws have fallen above the limit at ss_hot and ff_hot. The tau bench measures the regeneration time constant from the decision time against overdrive and from small-signal runs of the latch held at its metastable point, and from the first it gives the probability of a metastable decision. On the schematic the two agree within proof_tau's bounds at tt, and the metastability stretch row is met at the fast corners and missed at tt, ss_hot and ss_cold. The overdrive recovery bench finds at most 1.5 uV of memory after a full-scale decision, and the kickback bench finds 37 to 67 mV of disturbance at the inputs behind 1 kOhm, far above the 5 mV of its stretch row. Those figures were taken on the schematic. Every bench now runs on the pre-layout netlist, because the schematic alone has no trim capacitance. The offset, trim and calib benches search trip points one clock cycle at a time in a trial harness driven from Python (`doc/benches.rst`). The trim transfer is monotonic at every corner with a DNL of 0.21 to 0.26 steps, and its ranges meet the sizing report's targets, but its largest step, 0.826 mV at ff_hot, misses the 0.75 mV step target, and a smaller unit that met it left one of trim_cover's 40 samples uncovered (`doc/comparator.rst`). The calib bench judges trim_cover on 40 samples at three corners, and `make mc` runs it on 500 samples at every corner (`doc/monte_carlo.md`). The layout and the other benches are still open and are listed in `signoff/pending`.
+The library holds all six kinds of primitive that the comparator is built from: the common-centroid input pair, the cross-coupled latch pair in its inverter and device forms, the pfet reset switch set, the nfet switch, the guard rings and the binary-weighted finger capacitor array of the trim bank, each at two or more sizes (`doc/primitives.rst`). The sizing study (`katrim/sizing.py`, `doc/sizing.md`) settled the revised topology and its sizes. The comparator's schematic is drawn from them in xschem, stage by stage, and the decision and power benches run on it at every corner (`doc/comparator.rst`). On the schematic the decision rows are met. Power is more than its limit at every corner. The lock marks the power row out of reach in this topology, because the switched capacitance that the decision time and the trim coverage need draws more than the 300 uW limit at ff_hot on the input drains, clock nets and outputs alone. The three attempts behind that mark are recorded in the lock and in `doc/sizing.md` (Attempts at the power row), and the row stays on the pending list, printed as unmet with its best figure. The pre-layout netlist, which adds the extracted capacitor array, meets the decision limit at ss_cold with 4 % in hand before any other wiring, with its inputs driven from ideal sources, and misses it at ss_cold when each input is driven through 1 kOhm, the kickback row's source. The noise bench fits the comparator's decision probability near its trip point with trnoise sources sized from a noise analysis of the preamp, which leave out the noise of the resets, the equalizers and the regeneration, so the figure is a lower bound (`doc/benches.rst`). On the schematic, in the run of `make noise-figures`, the noise is within its limit at four corners and at it at ff_hot, and the fit comes out a third above the noise analysis's prediction at tt. Each run is a fresh draw, and CI's draws have fallen above the limit at ss_hot and ff_hot. The tau bench measures the regeneration time constant from the decision time against overdrive and from small-signal runs of the latch held at its metastable point, and from the first it gives the probability of a metastable decision. On the schematic the two agree within proof_tau's bounds at tt, and the metastability stretch row is met at the fast corners and missed at tt, ss_hot and ss_cold. The overdrive recovery bench finds at most 1.5 uV of memory after a full-scale decision, and the kickback bench finds 37 to 67 mV of disturbance at the inputs behind 1 kOhm, far above the 5 mV of its stretch row. Those figures were taken on the schematic. Every bench now runs on the pre-layout netlist, because the schematic alone has no trim capacitance. The offset, trim and calib benches search trip points one clock cycle at a time in a trial harness driven from Python (`doc/benches.rst`). The trim transfer is monotonic at every corner with a DNL of 0.21 to 0.26 steps, and its ranges meet the sizing report's targets, but its largest step, 0.826 mV at ff_hot, misses the 0.75 mV step target, and a smaller unit that met it left one of trim_cover's 40 samples uncovered (`doc/comparator.rst`). The calib bench judges trim_cover on 40 samples at three corners, and `make mc` runs it on 500 samples at every corner (`doc/monte_carlo.md`). The layout and the other benches are still open and are listed in `signoff/pending`.
 
 ## Set-up
 
